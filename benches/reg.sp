@@ -1,0 +1,50 @@
+* ============================================================================
+* reg.sp              whole regulator: start-up, load steps, ripple
+* ============================================================================
+
+.include $ROOT/spice/shift_register.spice
+.include $ROOT/spice/lovtrak.spice
+
+.param vref  = 0.9
+.param ibias = 5u
+.option method=gear reltol=1e-4
+
+* supply ramp
+vsup   supply 0 pwl(0 0 2u {vdd})
+rsup   supply vin 0.2
+
+* reference
+vrefin refin 0 {vref}
+rref   refin vref 1k
+cref   vref 0 1p
+
+* bench bias currents
+* Each source needs about 100 mV of headroom, as a mirror at VIN would.
+bota   vin ibias_ota i = {ibias}*(1 - exp(-max(v(vin) - v(ibias_ota), 0)/0.05))
+bwin   vin ibias_win i = {ibias}*(1 - exp(-max(v(vin) - v(ibias_win), 0)/0.05))
+
+* delay code 10
+rdly1  vin dly1 10k
+rdly0  dly0 0 10k
+
+xdut   vin 0 vout vref ibias_ota ibias_win dly1 dly0 lovtrak
+
+* load profile
+iload  vout 0 pwl(0 0 6u 0 6.1u 15m 9u 15m 9.1u 5m 13u 5m 13.1u 0.5m 16u 0.5m)
+
+.save v(vout) v(vin) i(vsup) v(refin) v(xdut.vctrl)
++     v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7)
++     v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12) v(xdut.g13) v(xdut.g14) v(xdut.g15)
+
+.tran 1n 16u 0 2n
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+linearize v(vout) v(vin) i(vsup) v(refin) v(xdut.vctrl) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12) v(xdut.g13) v(xdut.g14) v(xdut.g15)
+wrdata reg.dat v(vout) v(vin) i(vsup) v(refin) v(xdut.vctrl) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12) v(xdut.g13) v(xdut.g14) v(xdut.g15)
+.endc
+
+.end

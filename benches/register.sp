@@ -1,0 +1,193 @@
+* ==========================================================================
+* register.sp   shift register and controller testbench
+* ==========================================================================
+
+.include $ROOT/spice/shift_register.spice
+
+.param vdd=1.2
+* rshunt, gmin and abstol keep ngspice from stopping on vbn with a time step too small
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-10 abstol=1e-10
+
+* ----------------------------------------
+* supply and bias
+* ----------------------------------------
+* 200 ns ramp for the request run; the power-up run alters it to 2 us
+Vin  vin  0  pwl(0 0 200n {vdd})
+Ibn  vin  vbn  2u
+* bias line decoupling
+Cbn  vbn  0    100f
+XMbn vbn  vbn  0  0  sg13_lv_nmos w=1u l=1u ng=1 m=1
+
+* code 10 through 10 kOhm
+Rd1  vin  d1   10k
+Rd0  d0   0    10k
+
+* ----------------------------------------
+* comparator outputs
+* ----------------------------------------
+* an up pulse at 240 ns releases clr, then from 270 ns: three short up pulses,
+* a steady up to full, a down request inside the lockout, up then both
+* (freeze), then a steady down to empty
+Vup  upsrc 0  pwl(0 0 240n 0 240.2n {vdd} 242n {vdd} 242.2n 0 270n 0 270.2n {vdd} 272n {vdd} 272.2n 0 300n 0 300.2n {vdd} 302n {vdd} 302.2n 0 330n 0 330.2n {vdd} 332n {vdd} 332.2n 0 370n 0 370.2n {vdd} 490n {vdd} 490.2n 0 570n 0 570.2n {vdd} 610n {vdd} 610.2n 0)
+Vdn  dnsrc 0  pwl(0 0 493n 0 493.2n {vdd} 553n {vdd} 553.2n 0 590n 0 590.2n {vdd} 750n {vdd} 750.2n 0)
+Rup  upsrc up  1k
+Rdn  dnsrc dn  1k
+
+* ----------------------------------------
+* design under test
+* ----------------------------------------
+Xctl vin 0 up dn vbn en dir clr controller
+Xreg vin 0 en dir clr d1 d0 vbn g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 shift_register
+
+* pass unit gates
+Cg0  g0  0 40f
+Cg1  g1  0 40f
+Cg2  g2  0 40f
+Cg3  g3  0 40f
+Cg4  g4  0 40f
+Cg5  g5  0 40f
+Cg6  g6  0 40f
+Cg7  g7  0 40f
+Cg8  g8  0 40f
+Cg9  g9  0 40f
+Cg10 g10 0 40f
+Cg11 g11 0 40f
+Cg12 g12 0 40f
+Cg13 g13 0 40f
+Cg14 g14 0 40f
+Cg15 g15 0 40f
+
+.control
+save v(vin) v(up) v(dn) v(en) v(dir) v(clr) v(xctl.vok) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15)
+
+* ----------------------------------------
+* request sequence
+* ----------------------------------------
+tran 100p 770n 0 2n
+
+* unit count and thermometer order
+let half = v(vin)/2
+let units = (v(g0) lt half) + (v(g1) lt half) + (v(g2) lt half) + (v(g3) lt half) + (v(g4) lt half) + (v(g5) lt half) + (v(g6) lt half) + (v(g7) lt half) + (v(g8) lt half) + (v(g9) lt half) + (v(g10) lt half) + (v(g11) lt half) + (v(g12) lt half) + (v(g13) lt half) + (v(g14) lt half) + (v(g15) lt half)
+let wrong = (v(g1) lt half)*(v(g0) ge half) + (v(g2) lt half)*(v(g1) ge half) + (v(g3) lt half)*(v(g2) ge half) + (v(g4) lt half)*(v(g3) ge half) + (v(g5) lt half)*(v(g4) ge half) + (v(g6) lt half)*(v(g5) ge half) + (v(g7) lt half)*(v(g6) ge half) + (v(g8) lt half)*(v(g7) ge half) + (v(g9) lt half)*(v(g8) ge half) + (v(g10) lt half)*(v(g9) ge half) + (v(g11) lt half)*(v(g10) ge half) + (v(g12) lt half)*(v(g11) ge half) + (v(g13) lt half)*(v(g12) ge half) + (v(g14) lt half)*(v(g13) ge half) + (v(g15) lt half)*(v(g14) ge half)
+let bad = (wrong gt 0.5)*(v(vin) gt 0.6)
+let n = length(bad)
+let starts = bad[1,n-1] gt bad[0,n-2]
+let violations = mean(starts)*(n-1)
+
+* release by the first fall of up
+let clrlow = v(clr) - half
+meas tran upfall_s when clrlow=0 fall=1 td=20n
+let upfall_ns = (upfall_s - 242n)*1e9
+
+* unit counts
+meas tran units_before_requests find units at=265n
+meas tran units_after_pulses find units at=365n
+meas tran units_after_fill find units at=492n
+meas tran units_freeze_start find units at=593n
+meas tran units_freeze_end find units at=608n
+meas tran units_after_drain find units at=765n
+
+* stage delay while en stays high
+meas tran fill_a  when v(g4)=half  fall=1 td=370n
+meas tran fill_b  when v(g14)=half fall=1 td=370n
+let stage_delay = (fill_b - fill_a)/10*1e9
+meas tran drain_a when v(g6)=half  rise=1 td=610n
+meas tran drain_b when v(g1)=half  rise=1 td=610n
+let drain_delay = (drain_b - drain_a)/5*1e9
+
+* lockout: dn is raised 3 ns after the up request ends
+meas tran step_end when v(en)=half  fall=1 td=489n
+meas tran dn_taken when v(dir)=half fall=1 td=489n
+let lockout = (dn_taken - step_end)*1e9
+meas tran en_frozen max v(en) from=591n to=609n
+let freeze_moves = abs(units_freeze_end - units_freeze_start)
+
+echo "units_before_requests = $&units_before_requests"
+echo "clr_release_upfall_ns = $&upfall_ns"
+echo "units_after_pulses = $&units_after_pulses"
+echo "units_after_fill = $&units_after_fill"
+echo "stage_delay_ns = $&stage_delay"
+echo "stage_delay_drain_ns = $&drain_delay"
+echo "lockout_ns = $&lockout"
+echo "freeze_moves = $&freeze_moves"
+echo "freeze_en_max_v = $&en_frozen"
+echo "units_after_drain = $&units_after_drain"
+echo "thermometer_violations = $&violations"
+
+* ----------------------------------------
+* power-up: 2 us ramp, up and dn low
+* ----------------------------------------
+let vfull = v(vin)[length(v(vin))-1]
+alter @vin[pwl] = [ 0 0 2u $&vfull ]
+alter @vup[pwl] = [ 0 0 1u 0 ]
+alter @vdn[pwl] = [ 0 0 1u 0 ]
+option reltol=1e-3
+
+tran 1n 5u 0 5n
+
+let half = v(vin)/2
+let ramp = v(vin) gt 0.6
+let powerup = 0
+if vecmin(v(g0) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g1) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g2) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g3) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g4) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g5) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g6) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g7) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g8) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g9) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g10) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g11) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g12) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g13) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g14) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+if vecmin(v(g15) - half + 10*(1 - ramp)) lt 0
+  let powerup = powerup + 1
+end
+* highest VIN read as low by the detector (0 where it never reads low above 0.3 V)
+let reads_low = (v(xctl.vok) lt half)*(v(vin) gt 0.3)
+let trip_vin = vecmax(v(vin)*reads_low)
+let clrlow = v(clr) - half
+meas tran release_s  when clrlow=0 fall=1 td=10n
+meas tran release_vin find v(vin) at=release_s
+let release_us = release_s*1e6
+
+echo "units_on_powerup = $&powerup"
+echo "detector_trip_vin = $&trip_vin"
+echo "clr_release_vin = $&release_vin"
+echo "clr_release_us = $&release_us"
+.endc
+
+.end

@@ -1,0 +1,71 @@
+* ============================================================================
+* step.sp             half-unit load step from inside the window
+* ============================================================================
+
+.include $ROOT/spice/shift_register.spice
+.include $ROOT/spice/lovtrak.spice
+
+.param vref  = 0.9
+.param ibias = 5u
+.option method=gear reltol=1e-4
+
+.param base  = 1m
+.param extra = 0.5m
+
+* supply ramp
+vsup   supply 0 pwl(0 0 2u {vdd})
+rsup   supply vin 0.2
+
+* reference
+vrefin refin 0 {vref}
+rref   refin vref 1k
+cref   vref 0 1p
+
+* bench bias currents
+* Each source needs about 100 mV of headroom, as a mirror at VIN would.
+bota   vin ibias_ota i = {ibias}*(1 - exp(-max(v(vin) - v(ibias_ota), 0)/0.05))
+bwin   vin ibias_win i = {ibias}*(1 - exp(-max(v(vin) - v(ibias_win), 0)/0.05))
+
+* delay code 10
+rdly1  vin dly1 10k
+rdly0  dly0 0 10k
+
+xdut   vin 0 vout vref ibias_ota ibias_win dly1 dly0 lovtrak
+
+* unit replica at the regulated level
+* One pass unit outside the regulator, its gate at 0 and its drain at VREF, gives the unit current.
+vunits usupply 0 {vdd}
+vunitd udrain 0 {vref}
+xunit  udrain 0 usupply usupply sg13_lv_pmos w=20u l=0.13u ng=4
+
+* load: base keeps the residue inside the window, the step adds half a unit or more
+bload  vout 0 i = {base} + {extra}*min(max((time - 5u)/100n, 0), 1)
+
+.save i(vunitd) v(vin) v(xdut.en) v(xdut.vctrl) v(vout) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
++     v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12)
++     v(xdut.g13) v(xdut.g14) v(xdut.g15)
+
+.tran 1n 8u 0 2n
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* unit current at this corner
+op
+let unit = abs(i(vunitd))
+let base = 1.1 * unit
+let extra = 0.6 * unit
+let unit_ma = 1000 * unit
+echo "unit_ma = $&unit_ma"
+alterparam base = $&base
+alterparam extra = $&extra
+reset
+
+tran 1n 8u 0 2n
+linearize v(vin) v(vout) v(xdut.en) v(xdut.vctrl) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12) v(xdut.g13) v(xdut.g14) v(xdut.g15)
+wrdata step.dat v(vin) v(vout) v(xdut.en) v(xdut.vctrl) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12) v(xdut.g13) v(xdut.g14) v(xdut.g15)
+.endc
+
+.end

@@ -1,0 +1,164 @@
+====================
+lovtrak design notes
+====================
+
+Each note records a design failure met while the blocks were built, with its cause and its fix. Figures come from
+schematic simulations of the named bench and corner.
+
+1 Residue OTA
+=============
+
+1.1 Adaptive bias latched the output low
+----------------------------------------
+
+With vfb above VREF the operating point settled with vctrl at 0.02 V and VOUT at 1.196 V. The sense current
+inflated the tail while the PMOS bias chain was out of compliance, so both folding nodes collapsed. The PMOS
+sources were given a shorter length, the sense device was cut to 1/400 of the residue, and the sources were set to
+0.9 times the tail. The latch has not returned in the loop and ota_floor benches.
+
+1.2 Gain stuck near 30 dB
+-------------------------
+
+A plain NMOS mirror load gave about 30 dB (ro of about 145 kOhm at L = 2 um) and the PMOS sources sat in triode.
+The mirror was cascoded and the cascode biases were moved, which gives a peak gain of 51 to 66 dB over the corners.
+
+1.3 Residue not turned off at ff
+--------------------------------
+
+The PMOS sources carried 2.5 times the tail because of a wrong bias ratio. vctrl stopped at VIN - 0.17 V and the
+residue leaked 13 uA at ff, 125 C, above the 10 uA sink. With the sources at 0.9 times the tail, vctrl reaches
+VIN - 0.03 V and the residue leaks 0.9 uA.
+
+1.4 Light loads at ff held no unit count
+----------------------------------------
+
+At 0.5 and 1 mA with no unit on, the residue at ff is below 0.2 unit, so the loop bench found no operating point
+inside the window for those loads. The switched loop cannot remove more units there, so the bench accepts N = 0
+below the lower edge, as the switched loop does.
+
+1.5 Phase margin lost at no load
+--------------------------------
+
+The first cut kept 50 to 63 degrees from 0.5 to 15 mA but only 6 to 9 degrees at tt and less than zero at ss with
+no load (loop bench). At no load the residue carries only the minimum-load sink, gm_R is about 0.3 mS and the
+non-dominant pole falls near 2 MHz, under a crossover of 12 to 18 MHz that a fixed 8 uA tail sets. The sense copy
+also fed the bias diode, so the sink grew with the residue.
+
+1.6 Adaptive bias with a small floor
+------------------------------------
+
+The cure for 1.5 is a bias current of 0.5 uA from the bench current plus 1/200 of the residue from a sense copy,
+clamped at 20 uA, with the sink taken from the bench current alone. The loop bench then gives 52 to 68 degrees at
+no load over the corners.
+
+1.7 Output cascode in triode at ff
+----------------------------------
+
+At no load at ff the OTA holds vctrl at VIN - 0.15 V, where the PMOS output cascode falls into triode. An Ahuja
+capacitor on that cascode's source then acts as a plain Miller capacitor and the no-load margin is lost. The
+capacitor now goes to the source of the NMOS output cascode.
+
+1.8 Hidden resonance of the inner loop
+--------------------------------------
+
+The Ahuja path forms an inner loop whose gain peaks near gm1/gm_cascode, close to 0 dB at 30 to 40 MHz in the
+first trials. The cascode branches now carry twice the input current, with the input pair in moderate inversion.
+A further 15 dB peak at 45 MHz came from the adaptive path, whose common-mode current became differential through
+the mirror, and a 2 pF filter on the adaptive bias node removed it.
+
+1.9 No-load error at ff from the mirror
+---------------------------------------
+
+VOUT sat 13 to 16 mV high at ff, 125 C, VREF 0.6 V with no load. It was not leakage. The weak-inversion cascodes
+of the NMOS mirror shift about 22 mV in gate voltage between 0.1 V and 1 V of drain voltage at 125 C, and the
+folding source lost current at 0.13 V. A replica-biased top cascode and wide weak-inversion sources bring the
+error to 4.4 mV.
+
+1.10 Starved cascode branches at ss
+-----------------------------------
+
+Width-ratio errors between narrow bias devices left the folding sources barely above the tail at ss, with 12 nA
+in a cascode branch and a phase margin of -61 degrees. Every bias ratio now uses equal 2 um fingers and the
+sources carry three times the adaptive bias current.
+
+2 Window
+========
+
+2.1 Replica servo could not reach its target
+--------------------------------------------
+
+An NMOS-input five-transistor servo could not pull its output below its own tail node, about one Vgs under vout,
+so the unit replica's drain sat 65 mV below vout. Both servo inputs are now level-shifted by NMOS source
+followers into a PMOS-pair amplifier.
+
+2.2 Kickback moved the thresholds
+---------------------------------
+
+The input pairs' gate capacitance kicked vth_hi up by 14 mV and vth_lo down by 22 mV when a comparator switched.
+That halved the overdrive and stretched the delay to 13.5 ns. Each threshold net now carries 0.6 pF of cap_cmim.
+
+2.3 Systematic offset from the first inverter
+---------------------------------------------
+
+A first inverter that tripped far from the balanced level of the first stage gave up to 15 mV of systematic offset
+at ff. A small skewed inverter (strong NMOS, weak PMOS) now trips near the mirror's gate voltage.
+
+2.4 Replica stack shorted by placement
+--------------------------------------
+
+The last row of the upper replica stack landed on the comparator tail's label coordinates, which silently joined
+the two nets. It was found by reading the netlist, and the sections were moved apart.
+
+2.5 Unequal fingers in the bias mirror
+--------------------------------------
+
+Fingers of 1.6 um against 4 um in the ibias mirror gave only 1.78 uA into vbn at ss. The mirror now uses 1 um
+fingers and a longer PMOS (l = 4 um).
+
+2.6 Stacked replicas against a single short device
+--------------------------------------------------
+
+The 32-deep replica stacks carry relatively more current than the single short residue device at large dropout.
+The lower edge rises by 0.11 to 0.17 unit from VOUT 0.9 V to 0.6 V, and the sink ratio only re-centres it. The
+lower threshold's sigma of 3.4 to 4.5 mV comes mostly from the stacks and their sinks.
+
+3 Shift register and controller
+===============================
+
+3.1 Stage delay too long when cold
+----------------------------------
+
+With the first code capacitors, code 10 gave 6.15 ns at ss, -40 C, over the 6 ns that keeps pace with the load
+ramp at the smallest unit, because thresholds and logic are slower when cold. The code capacitors were scaled down
+by about 10 %, giving 5.67 ns there (register bench).
+
+3.2 Supply detector never low when hot
+--------------------------------------
+
+At ss and ff at 125 C, NMOS leakage beats the detector's weak PMOS load at every VIN, so the detector never reads
+low. The clear latches are skewed toward reset and the timer capacitor is tied to vin, so the timer cannot expire
+during the ramp and the clear then releases on the timer about 2 us after power-up.
+
+3.3 Kickback on the delay bias
+------------------------------
+
+Four delay chains sharing one vbn diode ran 8 % faster than the register, because switching kicked the shared
+vbn up. The stage delay bench gives each chain its own 2 uA diode with 100 fF. In the regulator, vbn is
+decoupled inside the window.
+
+3.4 Time step stopped on vbn
+----------------------------
+
+ngspice stopped with a time step too small on vbn at every corner near the end of the lockout. 100 fF on vbn and
+tighter gmin and abstol in the register bench cleared it. The root cause was not found.
+
+4 Whole regulator
+=================
+
+4.1 Two units moved per request after a load release
+----------------------------------------------------
+
+In the first reg run (tt, VREF 0.9 V) the 15 to 5 mA release removed two units per request, and the code then
+cycled N = 2, 0, 1, 2, 0 with a period of about 70 ns while VOUT swung from 0.73 to 0.98 V, until the simulator
+stopped on a time step at 9.78 us. The loop latency, from a unit switching to en falling, was longer than one
+stage delay because the first comparators took 4.3 to 7.5 ns to release against a stage delay of about 5 ns.

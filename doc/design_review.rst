@@ -1,0 +1,111 @@
+=====================
+lovtrak design review
+=====================
+
+1 Result
+========
+
+The architecture was reviewed by reading and hand calculation against the specification before any circuit was
+drawn, and a second reading of the plan raised two more cases. Each case below was worked through at its worst
+corner. The table gives the failing case, its severity, the fix that the design now carries, and the bench or row
+that covers it. A row named here is a row of the sign-off configuration or of the locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the pre-driver behind the delay cell, a unit switched as its neighbour's open latch captured it, so
+       every request moved two units or more (ss, -40 C, 5 mA)
+     - fatal
+     - The pre-driver is driven from the latch node and the delay cell feeds only the neighbours. The loop latency
+       must stay below one stage delay
+     - step (``step_units``, ``step_reverse``), ``limit_cycle``
+   * - R2
+     - Threshold replicas drained into vout (14 to 67 uA against a 10 uA sink), and minimum-size replicas spread
+       0.2 unit per edge at 3 sigma
+     - fatal
+     - Replica drains are held at the voltage of vout by their own servo, so no threshold current enters vout.
+       Sensing devices have area, and the thresholds are budgeted at 15 uA
+     - edges (``edge_dn``, ``edge_up``), ``noload_error``, ``cmp_hi_offset``, ``cmp_lo_offset``
+   * - R3
+     - One 5.6 mA unit handed over at 40 V/us at ff, 125 C, VREF 0.6 V left the residue under the dn edge for
+       10 ns, so the code cycled on the 15 mA plateau
+     - fatal
+     - vctrl slews at 100 V/us or more, and the controller ignores the opposite comparator for a lockout time
+       after every step
+     - step at ff, ``ripple_15ma``, ``limit_cycle_15ma``
+   * - R4
+     - At no load the residue carries only the sink, gm_R falls to 0.2 to 0.4 mS and the residue loop keeps about
+       20 degrees
+     - serious
+     - The OTA's bias follows the residue current through a sense copy, with the bench current as its floor
+     - loop (``pm_noload``), ``noload_error``
+   * - R5
+     - The residue overshoots a one-unit handover by about 25 % and dipped under a 0.3 unit dn edge, and 6 ns of
+       trigger latency needed 0.75 unit above the up edge
+     - serious
+     - Edges at 0.15 to 0.3 and 1.5 to 1.6 units after spread, the lockout of R3, and vctrl reaching 0.1 V
+     - edges, step, ``droop`` at ss
+   * - R6
+     - At ss, -40 C, 1.08 V, VREF 0.6 V two units need vctrl near 0.11 V, below the reach of a plain folded
+       cascode, so up never fired
+     - fatal
+     - vctrl swings from 0.1 V to VIN - 0.1 V with class-AB control of the output pair
+     - ota_floor (``residue_floor``), ``vout_error`` and ``droop`` at ss
+   * - R7
+     - At ff, 125 C, 1.32 V with vctrl only up to VIN - 0.2 V the residue leaked 20 to 40 uA at no load and VOUT
+       parked up to 45 mV high
+     - serious
+     - vctrl reaches VIN - 0.1 V, and the sink exceeds three times the array's and the residue's off current
+     - ``noload_error``, ``iq``
+   * - R8
+     - A start-up time taken as "inside 2 % for good" spanned the load steps of the same run
+     - serious
+     - Start-up is the last entry into the band before the load starts, and fails if VOUT leaves again or never
+       enters
+     - ``startup`` (reg), with known-answer tests of the measurement
+   * - R9
+     - A VIN detector centred near 0.9 V trips at 1.08 to 1.22 V at ss, -40 C, so the clear could hold the array
+       off at the lowest input
+     - serious
+     - The detector trips at 0.95 V or less at ss, -40 C, and the clear releases when up first falls or after
+       about 2 us
+     - powerup_slow (``powerup_slow_off``, ``powerup_slow_load``)
+   * - R10
+     - A 100 us power-up ramp at a 1 ns step took the whole CI budget
+     - serious
+     - Mismatch samples run a 2 us ramp, the slow ramp runs 20 us at a 20 ns step, and longer ramps are make
+       targets
+     - CI wall time printed by ``.ci/run``
+   * - R11
+     - The current table came to about 135 uA at tt against 90 uA planned
+     - serious
+     - Adaptive bias runs the OTA at its floor at no load, threshold generation stays within 15 uA, and the table
+       is budgeted at 86 uA
+     - ``iq``, ``iq_stretch``
+   * - R12
+     - A crossover set at the cold corner falls to 15 to 17 MHz at ff, 125 C with a fixed bias
+     - serious
+     - Crossover at least 20 MHz at ff, 125 C and at least 50 degrees at ss, -40 C. The droop estimate uses the
+       ramp error S C_vctrl / (gm1 gm_R)
+     - loop at every corner, ``droop``
+   * - S1
+     - No row measured the OTA's offset, the largest term of the 2 % budget at VREF 0.6 V, so a 6 mV sigma pair
+       would pass every row and the model's yield
+     - serious
+     - A closed-loop mismatch bench of residue_ota prints VOUT - VREF, held to 3 sigma of 6 mV at every corner.
+       The model takes this offset into its yield draws when it is built
+     - ota_offset (``ota_offset``); the model is pending
+   * - S2
+     - The delay cells were to be starved from the window's bias, but no port carried it, so a stage delay set by
+       VIN and process could fall below the loop latency at ff
+     - serious
+     - The window exports ``vbn``, a 2 uA NMOS gate bias, and the controller and every shift stage take it as a
+       port
+     - register (stage delay per corner), step

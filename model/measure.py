@@ -1,0 +1,169 @@
+# ============================================================================
+# measure.py          waveform figures of the regulator benches
+# ============================================================================
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first column is not time")
+    if not rows:
+        raise MeasureError(f"{path}: no samples")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path}: ragged rows")
+
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed value ({error})") from error
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def column(waves, name):
+    if name not in waves:
+        raise MeasureError(f"no column {name}")
+    return waves[name]
+
+
+# ----------------------------------------------------------------------------
+# Windows
+# ----------------------------------------------------------------------------
+
+def _span(time, start, stop):
+    if stop <= start:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start} to {stop} outside the run ({time[0]} to {time[-1]})")
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError(f"fewer than two samples from {start} to {stop}")
+    return mask
+
+
+def mean(time, value, start, stop):
+    """Time average over a window, by the trapezoid rule."""
+    mask = _span(time, start, stop)
+    t, v = time[mask], value[mask]
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def peak_to_peak(time, value, start, stop):
+    mask = _span(time, start, stop)
+    return float(np.max(value[mask]) - np.min(value[mask]))
+
+
+def minimum(time, value, start, stop):
+    return float(np.min(value[_span(time, start, stop)]))
+
+
+def maximum(time, value, start, stop):
+    return float(np.max(value[_span(time, start, stop)]))
+
+
+# ----------------------------------------------------------------------------
+# Regulator figures
+# ----------------------------------------------------------------------------
+
+def error_pct(level, vref):
+    if vref <= 0:
+        raise MeasureError(f"reference {vref} V is not positive")
+    return 100.0 * abs(level - vref) / vref
+
+
+def droop(time, vout, step_time, before, after_stop):
+    """Mean level before the step less the lowest VOUT from the step to after_stop."""
+    level = mean(time, vout, before, step_time)
+    return level - minimum(time, vout, step_time, after_stop)
+
+
+def settle_time(time, vout, vref, band_pct, deadline):
+    """Last entry into the band before the deadline.
+
+    Returns None when VOUT is outside the band at the deadline, either because it
+    never entered or because it left again.
+    """
+    mask = time <= deadline
+    if np.count_nonzero(mask) < 2 or time[-1] < deadline:
+        raise MeasureError(f"run ends before the deadline {deadline}")
+    t, v = time[mask], vout[mask]
+    inside = np.abs(v - vref) <= band_pct / 100.0 * vref
+    if not inside[-1]:
+        return None
+    outside = np.nonzero(~inside)[0]
+    if outside.size == 0:
+        return float(t[0])
+    last = outside[-1]
+    return float(t[last + 1])
+
+
+def crossings(time, value, threshold, start, stop):
+    """Number of times value crosses threshold within the window."""
+    mask = _span(time, start, stop)
+    side = value[mask] > threshold[mask] if np.ndim(threshold) else value[mask] > threshold
+    return int(np.count_nonzero(side[1:] != side[:-1]))
+
+
+def switchings(time, gates, vin, start, stop):
+    """Pass-unit gate crossings of VIN/2, summed over every gate."""
+    half = 0.5 * vin
+    return sum(crossings(time, gate, half, start, stop) for gate in gates)
+
+
+def units_on(gates, vin):
+    """Count of units whose gate is below VIN/2 at the last sample."""
+    return int(sum(1 for gate in gates if gate[-1] < 0.5 * vin[-1]))
+
+
+def units_ever_on(time, gates, vin, vin_floor, start=None, stop=None):
+    """Gates that go below VIN/2 at any time while VIN is above vin_floor.
+
+    Also returns the least gate voltage over VIN/2 in that time (a margin in V,
+    negative when a unit turns on).
+    """
+    mask = vin > vin_floor
+    if start is not None:
+        mask &= time >= start
+    if stop is not None:
+        mask &= time <= stop
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError(f"VIN never exceeds {vin_floor} V in the window")
+    margins = [np.min(gate[mask] - 0.5 * vin[mask]) for gate in gates]
+    count = int(sum(1 for margin in margins if margin < 0))
+    return count, float(min(margins))
+
+
+def first_time(time, value, threshold, rising=True, start=None):
+    """First crossing of threshold after start, linearly interpolated, or None."""
+    begin = 0 if start is None else int(np.searchsorted(time, start))
+    v = value[begin:] - threshold
+    t = time[begin:]
+    if rising:
+        hits = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        hits = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    if hits.size == 0:
+        return None
+    k = hits[0]
+    return float(t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+# ============================================================================
+# post.py             figures from the regulator benches' waveforms
+# ============================================================================
+
+import os
+import sys
+
+import measure
+from measure import MeasureError
+
+GATES = [f"v(xdut.g{index})" for index in range(16)]
+
+# reg profile, s
+RAMP_END = 2e-6
+STEP_UP = 6e-6
+STEP_DOWN = 9e-6
+STEP_LIGHT = 13e-6
+RUN_END = 16e-6
+
+# a start-up that never settles prints this, above any limit
+NOT_SETTLED_US = 999.0
+
+
+def run_dir():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# reg
+# ----------------------------------------------------------------------------
+
+def reg_figures(waves):
+    time = measure.column(waves, "time")
+    vout = measure.column(waves, "v(vout)")
+    vref = float(measure.column(waves, "v(refin)")[-1])
+    supply = measure.column(waves, "i(vsup)")
+    gates = [measure.column(waves, name) for name in GATES]
+    vin = measure.column(waves, "v(vin)")
+
+    figures = {}
+
+    start = measure.settle_time(time, vout, vref, 2.0, STEP_UP)
+    figures["startup_us"] = NOT_SETTLED_US if start is None else start * 1e6
+
+    # ngspice gives a source's current flowing into its positive node
+    figures["iq_ua"] = -measure.mean(time, supply, 4.5e-6, STEP_UP) * 1e6
+    figures["noload_error_pct"] = measure.error_pct(measure.mean(time, vout, 4.5e-6, STEP_UP), vref)
+
+    figures["droop_mv"] = measure.droop(time, vout, STEP_UP, 5.5e-6, STEP_DOWN) * 1e3
+
+    plateaus = {
+        "error_15ma_pct": (8.0e-6, STEP_DOWN),
+        "error_5ma_pct": (12.0e-6, STEP_LIGHT),
+        "error_0p5ma_pct": (15.0e-6, RUN_END),
+    }
+    for name, (begin, end) in plateaus.items():
+        figures[name] = measure.error_pct(measure.mean(time, vout, begin, end), vref)
+    figures["vout_error_pct"] = max(figures[name] for name in plateaus)
+
+    figures["ripple_mv"] = measure.peak_to_peak(time, vout, 10e-6, STEP_LIGHT) * 1e3
+    figures["steady_switchings"] = measure.switchings(time, gates, vin, 10e-6, STEP_LIGHT)
+    figures["ripple_15ma_mv"] = measure.peak_to_peak(time, vout, 7.5e-6, STEP_DOWN) * 1e3
+    figures["switchings_15ma"] = measure.switchings(time, gates, vin, 7.5e-6, STEP_DOWN)
+
+    level_5ma = measure.mean(time, vout, 12.0e-6, STEP_LIGHT)
+    figures["overshoot_mv"] = (measure.maximum(time, vout, STEP_DOWN, 10e-6) - level_5ma) * 1e3
+
+    figures["units_15ma"] = measure.units_on([gate[time <= STEP_DOWN] for gate in gates],
+                                             vin[time <= STEP_DOWN])
+    figures["units_5ma"] = measure.units_on([gate[time <= STEP_LIGHT] for gate in gates],
+                                            vin[time <= STEP_LIGHT])
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# powerup and powerup_slow
+# ----------------------------------------------------------------------------
+
+def powerup_figures(waves, release_after=None):
+    time = measure.column(waves, "time")
+    vin = measure.column(waves, "v(vin)")
+    clear = measure.column(waves, "v(xdut.clr)")
+    gates = [measure.column(waves, name) for name in GATES]
+
+    figures = {}
+    stop = release_after if release_after is not None else time[-1]
+    count, margin = measure.units_ever_on(time, gates, vin, 0.6, stop=stop)
+    figures["units_on"] = count
+    figures["gate_margin_v"] = margin
+
+    # clear releases when it falls below half of VIN after VIN has risen
+    release = None
+    risen = vin > 0.6
+    low = clear < 0.5 * vin
+    hits = [index for index in range(1, len(time)) if risen[index] and low[index] and not low[index - 1]]
+    if hits:
+        release = hits[0]
+    figures["release_vin_v"] = float(vin[release]) if release is not None else 0.0
+    figures["release_us"] = float(time[release] * 1e6) if release is not None else NOT_SETTLED_US
+    return figures
+
+
+def powerup_slow_figures(waves, load_time):
+    figures = powerup_figures(waves, release_after=load_time)
+    time = measure.column(waves, "time")
+    vin = measure.column(waves, "v(vin)")
+    gates = [measure.column(waves, name) for name in GATES]
+    figures["units_after_load"] = measure.units_on(gates, vin)
+    vout = measure.column(waves, "v(vout)")
+    vref = float(measure.column(waves, "v(refin)")[-1])
+    figures["loaded_error_pct"] = measure.error_pct(
+        measure.mean(time, vout, time[-1] - 1e-6, time[-1]), vref)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# step
+# ----------------------------------------------------------------------------
+
+def step_figures(waves, step_time):
+    time = measure.column(waves, "time")
+    vin = measure.column(waves, "v(vin)")
+    enable = measure.column(waves, "v(xdut.en)")
+    gates = [measure.column(waves, name) for name in GATES]
+
+    figures = {}
+    before = [gate[time <= step_time] for gate in gates]
+    count_before = measure.units_on(before, vin[time <= step_time])
+    count_after = measure.units_on(gates, vin)
+    figures["units_before"] = count_before
+    figures["units_moved"] = count_after - count_before
+
+    # a unit switched off after the step is a reverse step
+    reverse = 0
+    forward_edge = None
+    for gate in gates:
+        on = measure.first_time(time, gate - 0.5 * vin, 0.0, rising=False, start=step_time)
+        if on is not None:
+            forward_edge = on if forward_edge is None else min(forward_edge, on)
+            off = measure.first_time(time, gate - 0.5 * vin, 0.0, rising=True, start=on)
+            if off is not None:
+                reverse += 1
+    figures["reverse_steps"] = reverse
+
+    if forward_edge is None:
+        raise MeasureError("no unit switched on after the step")
+    fall = measure.first_time(time, enable - 0.5 * vin, 0.0, rising=False, start=forward_edge)
+    if fall is None:
+        raise MeasureError("en never fell after the unit switched")
+    figures["loop_latency_ns"] = (fall - forward_edge) * 1e9
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in ("reg", "powerup", "powerup_slow", "step"):
+        print("usage: post.py reg|powerup|powerup_slow|step [option=value]", file=sys.stderr)
+        return 2
+
+    bench = argv[1]
+    options = dict(item.split("=", 1) for item in argv[2:])
+    waves = measure.read_wrdata(os.path.join(run_dir(), options.get("file", f"{bench}.dat")))
+
+    if bench == "reg":
+        figures = reg_figures(waves)
+    elif bench == "powerup":
+        figures = powerup_figures(waves)
+    elif bench == "powerup_slow":
+        figures = powerup_slow_figures(waves, float(options["load"]))
+    else:
+        figures = step_figures(waves, float(options["step"]))
+
+    for name, value in figures.items():
+        emit(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"post.py: {error}", file=sys.stderr)
+        sys.exit(1)

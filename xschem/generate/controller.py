@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+# ============================================================================
+# controller.py      writes xschem/controller.sch
+# ============================================================================
+import sys
+import os
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from logic_sheet import Sheet  # noqa: E402
+
+TARGET = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "controller.sch")
+
+P = dict(lockw=3.0, lockl=2.0, tmrl=28.0, tmrc=20.0)
+for arg in sys.argv[1:]:
+    k, v = arg.split("=")
+    P[k] = float(v)
+
+s = Sheet("controller", "direction, enable, lockout, clear (written by xschem/generate/controller.py)")
+
+s.sec("input inverters")
+s.inv("up", "upb", 0.5, 0.3, why="minimum logic")
+s.inv("dn", "dnb", 0.5, 0.3, why="minimum logic")
+
+s.sec("supply detector")
+s.pmos("sense", "sense", "vin", 2.0, 0.5, why="diode: sense = vin - |vtp|")
+s.nmos("sense", "vin", "gnd", 0.15, 3.0, why="weak: sets the diode current")
+s.nmos("low", "sense", "gnd", 2.0, 0.5, why="trip: 0.64 V tt, 0.91 V ss -40 C")
+s.pmos("low", "gnd", "vin", 0.15, 4.0, why="weak load, keeps low asserted below trip")
+s.inv("low", "vok", 0.5, 0.3, why="minimum logic")
+
+s.sec("release timer")
+s.pmos("timer", "vok", "vin", 0.5, why="holds the timer reset below trip")
+s.nmos("timer", "vok", "tsink", 0.5, why="starts the timer at trip")
+s.nmos("tsink", "vbn", "gnd", 1.0, P["tmrl"], why="starved: about 2 uA / 28, 2 us")
+s.pmos("expiry", "timer", "vin", 0.5, why="fires at vin - timer = |vtp|")
+s.nmos("expiry", "vin", "gnd", 0.15, 4.0, why="weak: holds expiry low")
+s.inv("expiry", "expiryb", 0.5, 0.3, why="minimum logic")
+s.inv("expiryb", "timed", 0.5, 0.3, why="minimum logic")
+
+s.sec("first fall of up")
+s.note("Both latches are skewed toward reset. At hot corners the\ndetector leaks and never reads low, so only the skew sets them.")
+s.nor2("low", "armedb", "armed", 0.3, 1.0, why="skewed: armed low at power-up")
+s.nor2("up", "armed", "armedb", 1.0, 0.3, why="skewed: armedb high at power-up")
+s.nand2("armed", "upb", "fallb", 0.5, 0.5, why="minimum logic")
+s.inv("fallb", "fall", 0.5, 0.3, why="minimum logic")
+s.nor2("low", "fellb", "fell", 0.3, 1.0, why="skewed: fell low at power-up")
+s.nor2("fall", "fell", "fellb", 1.0, 0.3, why="skewed: fellb high at power-up")
+
+s.sec("clear")
+s.nor2("timed", "fell", "clrq", 1.0, 0.5, why="clr = !(timed | fell)")
+s.inv("clrq", "clrn", 0.5, 0.3, why="minimum logic")
+s.inv("clrn", "clr", 2.0, 1.0, why="16 stage inputs plus wire, 70 fF")
+s.cpara("clr", "gnd", "20f", why="wire along the register")
+
+s.sec("lockout timer")
+s.pmos("hold", "enf", "vin", 0.5, why="fast rise of hold with en")
+s.nmos("hold", "enf", "lsink", 0.5, why="switch above the starved device")
+s.nmos("lsink", "vbn", "gnd", 1.0, 1.0, why="starved: 2 uA, mirrors the bias diode")
+s.nmos("gnd", "hold", "gnd", P["lockw"], P["lockl"], why="gate load: 20 ns at 2 uA")
+s.inv("hold", "holdb", 0.5, 0.3, why="minimum logic")
+s.nor2("holdb", "enq", "lock", 0.5, 0.3, why="lock = hold & !en")
+s.nand2("lock", "dirb", "upok", 0.5, 0.5, why="minimum logic")
+s.nand2("lock", "dir", "dnok", 0.5, 0.5, why="minimum logic")
+
+s.sec("direction latch")
+s.nand3("up", "dnb", "upok", "setb", 0.5, 0.6, why="3 in series: 2x minimum")
+s.nand3("dn", "upb", "dnok", "resetb", 0.5, 0.6, why="3 in series: 2x minimum")
+s.nand2("setb", "dirqb", "dirq", 0.5, 0.5, why="minimum logic")
+s.nand2("resetb", "dirq", "dirqb", 0.5, 0.5, why="minimum logic")
+s.inv("dirq", "dirb", 0.6, 0.3, why="drives the output inverter")
+s.inv("dirb", "dir", 2.0, 1.0, why="16 stage inputs plus wire, 80 fF")
+s.cpara("dir", "gnd", "20f", why="wire along the register")
+
+s.sec("enable")
+s.nand3("up", "dnb", "dir", "fwdb", 0.5, 0.6, why="reads dir at the output: settled")
+s.nand3("dn", "upb", "dirb", "bwdb", 0.5, 0.6, why="3 in series: 2x minimum")
+s.nand2("fwdb", "bwdb", "go", 0.5, 0.5, why="minimum logic")
+s.inv("go", "gob", 0.5, 0.3, why="minimum logic")
+s.nor2("clr", "gob", "enq", 1.0, 0.3, why="en held low by clr")
+s.inv("enq", "enf", 0.6, 0.3, why="drives the output inverter")
+s.inv("enf", "en", 3.0, 1.5, why="16 stages x 4 fF plus wire, 85 fF")
+s.cpara("en", "gnd", "20f", why="wire along the register")
+
+s.sec("timer capacitor")
+s.note("The timer cap is tied to vin to hold the timer node\nat vin while the supply ramps.")
+
+ports = [("iopin", "vin"), ("iopin", "gnd"), ("ipin", "up"), ("ipin", "dn"), ("ipin", "vbn"),
+         ("opin", "en"), ("opin", "dir"), ("opin", "clr")]
+s.write(TARGET, ports)
+
+# cmim between vin and timer
+txt = open(TARGET).read()
+x = (len(s.sections) - 1) * 420
+txt += ("C {sg13g2_pr/cap_cmim.sym} %d -460 0 0 {name=C9 model=cap_cmim w=%gu l=%gu m=1 spiceprefix=X}\n"
+        % (x, P["tmrc"], P["tmrc"]))
+txt += "C {lab_pin.sym} %d -490 0 0 {name=l9001 sig_type=std_logic lab=vin}\n" % x
+txt += "C {lab_pin.sym} %d -430 0 0 {name=l9002 sig_type=std_logic lab=timer}\n" % x
+txt += "T {%gx%g um: 2 us with tsink} %d -468 0 0 0 0.15 0.15 {}\n" % (P["tmrc"], P["tmrc"], x + 90)
+open(TARGET, "w").write(txt)
