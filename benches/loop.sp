@@ -90,6 +90,16 @@ foreach load_ua 0 500 1000 2000 5000 10000 15000
     end
 
     op
+
+    * A failed op falls back to a transient one, which leaves vfb apart
+    * from vout behind the loop-break inductor. Count it even outside the window.
+    let op_gap = abs(v(vfb) - v(vout))
+    if op_gap > 1e-3
+      let count = $failures + 1
+      set failures = "$&count"
+      echo "op failed at load $load_ua uA, n $n: vfb $&v(vfb) V, vout $&v(vout) V"
+    end
+
     let units = i(Vres)/i(Vunit)
     let error_mv = (v(vout) - v(vref))*1000
     let vctrl_v = v(vctrl)

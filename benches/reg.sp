@@ -10,8 +10,9 @@
 .option method=gear reltol=1e-4
 
 * supply ramp
+* The supply is fed through 1 mOhm because 0.2 Ohm made ngspice stop on a time step when units switched.
 vsup   supply 0 pwl(0 0 2u {vdd})
-rsup   supply vin 0.2
+rsup   supply vin 1m
 
 * reference
 vrefin refin 0 {vref}

@@ -5,8 +5,9 @@
 .include $ROOT/spice/shift_register.spice
 
 .param vdd=1.2
-* rshunt, gmin and abstol keep ngspice from stopping on vbn with a time step too small
-.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-10 abstol=1e-10
+* rshunt, gmin and abstol keep ngspice from stopping with a time step too small on the
+* delay cells' switched-capacitor nodes, which float while their code bit is 0
+.option method=gear reltol=1e-4 rshunt=1e9 gmin=1e-10 abstol=1e-10
 
 * ----------------------------------------
 * supply and bias
@@ -26,17 +27,17 @@ Rd0  d0   0    10k
 * comparator outputs
 * ----------------------------------------
 * an up pulse at 240 ns releases clr, then from 270 ns: three short up pulses,
-* a steady up to full, a down request inside the lockout, up then both
-* (freeze), then a steady down to empty
-Vup  upsrc 0  pwl(0 0 240n 0 240.2n {vdd} 242n {vdd} 242.2n 0 270n 0 270.2n {vdd} 272n {vdd} 272.2n 0 300n 0 300.2n {vdd} 302n {vdd} 302.2n 0 330n 0 330.2n {vdd} 332n {vdd} 332.2n 0 370n 0 370.2n {vdd} 490n {vdd} 490.2n 0 570n 0 570.2n {vdd} 610n {vdd} 610.2n 0)
-Vdn  dnsrc 0  pwl(0 0 493n 0 493.2n {vdd} 553n {vdd} 553.2n 0 590n 0 590.2n {vdd} 750n {vdd} 750.2n 0)
+* a steady up that stops short of full, a down request inside the lockout, a
+* steady up to full, up then both (freeze), then a steady down to empty
+Vup  upsrc 0  pwl(0 0 240n 0 240.2n {vdd} 242n {vdd} 242.2n 0 270n 0 270.2n {vdd} 272n {vdd} 272.2n 0 300n 0 300.2n {vdd} 302n {vdd} 302.2n 0 330n 0 330.2n {vdd} 332n {vdd} 332.2n 0 370n 0 370.2n {vdd} 430n {vdd} 430.2n 0 485n 0 485.2n {vdd} 575n {vdd} 575.2n 0 580n 0 580.2n {vdd} 620n {vdd} 620.2n 0)
+Vdn  dnsrc 0  pwl(0 0 433n 0 433.2n {vdd} 480n {vdd} 480.2n 0 600n 0 600.2n {vdd} 760n {vdd} 760.2n 0)
 Rup  upsrc up  1k
 Rdn  dnsrc dn  1k
 
 * ----------------------------------------
 * design under test
 * ----------------------------------------
-Xctl vin 0 up dn vbn en dir clr controller
+Xctl vin 0 up dn vbn g0 g15 en dir clr controller
 Xreg vin 0 en dir clr d1 d0 vbn g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 shift_register
 
 * pass unit gates
@@ -63,13 +64,14 @@ save v(vin) v(up) v(dn) v(en) v(dir) v(clr) v(xctl.vok) v(g0) v(g1) v(g2) v(g3) 
 * ----------------------------------------
 * request sequence
 * ----------------------------------------
-tran 100p 770n 0 2n
+tran 100p 780n 0 2n
 
 * unit count and thermometer order
 let half = v(vin)/2
 let units = (v(g0) lt half) + (v(g1) lt half) + (v(g2) lt half) + (v(g3) lt half) + (v(g4) lt half) + (v(g5) lt half) + (v(g6) lt half) + (v(g7) lt half) + (v(g8) lt half) + (v(g9) lt half) + (v(g10) lt half) + (v(g11) lt half) + (v(g12) lt half) + (v(g13) lt half) + (v(g14) lt half) + (v(g15) lt half)
 let wrong = (v(g1) lt half)*(v(g0) ge half) + (v(g2) lt half)*(v(g1) ge half) + (v(g3) lt half)*(v(g2) ge half) + (v(g4) lt half)*(v(g3) ge half) + (v(g5) lt half)*(v(g4) ge half) + (v(g6) lt half)*(v(g5) ge half) + (v(g7) lt half)*(v(g6) ge half) + (v(g8) lt half)*(v(g7) ge half) + (v(g9) lt half)*(v(g8) ge half) + (v(g10) lt half)*(v(g9) ge half) + (v(g11) lt half)*(v(g10) ge half) + (v(g12) lt half)*(v(g11) ge half) + (v(g13) lt half)*(v(g12) ge half) + (v(g14) lt half)*(v(g13) ge half) + (v(g15) lt half)*(v(g14) ge half)
-let bad = (wrong gt 0.5)*(v(vin) gt 0.6)
+* order is judged once the supply has settled; power-up is the powerup bench's
+let bad = (wrong gt 0.5)*(time gt 200n)
 let n = length(bad)
 let starts = bad[1,n-1] gt bad[0,n-2]
 let violations = mean(starts)*(n-1)
@@ -82,24 +84,24 @@ let upfall_ns = (upfall_s - 242n)*1e9
 * unit counts
 meas tran units_before_requests find units at=265n
 meas tran units_after_pulses find units at=365n
-meas tran units_after_fill find units at=492n
-meas tran units_freeze_start find units at=593n
-meas tran units_freeze_end find units at=608n
-meas tran units_after_drain find units at=765n
+meas tran units_after_fill find units at=578n
+meas tran units_freeze_start find units at=603n
+meas tran units_freeze_end find units at=618n
+meas tran units_after_drain find units at=775n
 
 * stage delay while en stays high
 meas tran fill_a  when v(g4)=half  fall=1 td=370n
-meas tran fill_b  when v(g14)=half fall=1 td=370n
-let stage_delay = (fill_b - fill_a)/10*1e9
-meas tran drain_a when v(g6)=half  rise=1 td=610n
-meas tran drain_b when v(g1)=half  rise=1 td=610n
+meas tran fill_b  when v(g9)=half  fall=1 td=370n
+let stage_delay = (fill_b - fill_a)/5*1e9
+meas tran drain_a when v(g6)=half  rise=1 td=620n
+meas tran drain_b when v(g1)=half  rise=1 td=620n
 let drain_delay = (drain_b - drain_a)/5*1e9
 
 * lockout: dn is raised 3 ns after the up request ends
-meas tran step_end when v(en)=half  fall=1 td=489n
-meas tran dn_taken when v(dir)=half fall=1 td=489n
+meas tran step_end when v(en)=half  fall=1 td=429n
+meas tran dn_taken when v(dir)=half fall=1 td=429n
 let lockout = (dn_taken - step_end)*1e9
-meas tran en_frozen max v(en) from=591n to=609n
+meas tran en_frozen max v(en) from=601n to=619n
 let freeze_moves = abs(units_freeze_end - units_freeze_start)
 
 echo "units_before_requests = $&units_before_requests"

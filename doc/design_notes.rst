@@ -81,6 +81,22 @@ Width-ratio errors between narrow bias devices left the folding sources barely a
 in a cascode branch and a phase margin of -61 degrees. Every bias ratio now uses equal 2 um fingers and the
 sources carry three times the adaptive bias current.
 
+1.11 vctrl too slow for a load step
+-----------------------------------
+
+With a single Ahuja capacitor into the NMOS cascode, vctrl fell at only 27 to 45 V/us after a load step from no
+load, because the tail at the adaptive floor limits the falling edge. In the whole regulator a 0 to 15 mA step
+left VOUT 118 mV low 15 ns into the ramp and the switched loop then cycled. The Ahuja capacitor is now split, with
+a second 1.6 pF cap_cmim from vout to the source of the PMOS output cascode, so each edge direction has a path
+that the tail does not limit. The adaptive current was doubled to keep the crossover at 20 to 25 MHz. vctrl now
+moves at 85 to 124 V/us on a unit handover, and the same step droops 78 mV with one unit added per request.
+
+1.12 Dead-zone booster rang
+---------------------------
+
+A dead-zone booster into vctrl, with about 700 uS of gain against 70 uS of input gm and no compensation of its own,
+made VOUT ring by 170 mV after a load step. It was dropped in favour of the split Ahuja capacitor.
+
 2 Window
 ========
 
@@ -122,6 +138,29 @@ The 32-deep replica stacks carry relatively more current than the single short r
 The lower edge rises by 0.11 to 0.17 unit from VOUT 0.9 V to 0.6 V, and the sink ratio only re-centres it. The
 lower threshold's sigma of 3.4 to 4.5 mV comes mostly from the stacks and their sinks.
 
+2.7 Slow comparators
+--------------------
+
+The first comparators took 5.6 to 6.5 ns to assert and 4.3 to 7.5 ns to release at 30 mV, because the
+rail-to-rail first-stage output carried large devices and only 2 uA a side (window_delay bench). The second cut
+has a PMOS preamp with triode NMOS loads (gain about 2, 8 uA), a second PMOS stage with a mirror load and a clamp
+from its tail, and a skewed inverter. It takes 2.2 to 2.9 ns at 30 mV and 2.5 to 3.9 ns at 10 mV. It draws 45 to
+47 uA at tt against 24 to 26 uA before, and loads vctrl with up to 63 fF near the threshold.
+
+2.8 Long triode loads in the preamp
+-----------------------------------
+
+Preamp loads of 0.3 um by 5 um gave a time constant of about 1.7 ns, because their own channel RC grows with the
+square of the length. Loads of 0.22 um by 3.2 um keep the resistance at a fraction of the delay. Narrower loads of
+0.15 um added about 1 mV of offset from the kit's width mismatch.
+
+2.9 Unit-replica servo rang at ss
+---------------------------------
+
+At ss with VOUT 0.6 V the first cut's unit-replica servo broke into a 6 MHz oscillation once a vctrl step kicked
+it, and vth_lo swung 29 mV peak to peak. A 20 um by 20 um cap_cmim from the sink gate to the unit drain now holds
+vth_lo within 4 mV of its rest value at every corner.
+
 3 Shift register and controller
 ===============================
 
@@ -162,3 +201,36 @@ In the first reg run (tt, VREF 0.9 V) the 15 to 5 mA release removed two units p
 cycled N = 2, 0, 1, 2, 0 with a period of about 70 ns while VOUT swung from 0.73 to 0.98 V, until the simulator
 stopped on a time step at 9.78 us. The loop latency, from a unit switching to en falling, was longer than one
 stage delay because the first comparators took 4.3 to 7.5 ns to release against a stage delay of about 5 ns.
+The comparators of the window's second cut (2.2 to 2.9 ns at 30 mV) and the split Ahuja capacitor of the OTA's
+third cut (1.11) cure it: the step bench at tt, VREF 0.9 V moves exactly one unit with no reverse step and a loop
+latency of 3.0 ns against a stage delay of 4.8 ns.
+
+4.2 Lockout armed at no load
+----------------------------
+
+At no load the residue sits below the dn edge, so dn stands and en stayed high in the backward direction with no
+unit to remove. When a load step then raised up, the lockout that en had armed held it off for another 13 ns and
+VOUT drooped further. The controller now takes the states of unit 0 and unit 15 (g0 and g15): a dn request with
+unit 0 off, or an up request with unit 15 on, neither raises en nor arms the lockout.
+
+4.3 Time-step stops in ngspice
+------------------------------
+
+With VIN fed through 0.2 Ohm, ngspice stopped with a time step too small ("trouble with node vin") when the up
+comparator fired and the first unit switched, in the reg runs at tt (6.029 us at VREF 0.9 V), and the register
+bench stopped the same way on vbn. Raising itl4, limiting the integration order, tighter vntol and abstol, the
+trapezoidal method, 1 nF on vin and a 1 ns maximum step each moved the stop or kept it. One cause was found: the
+delay cells' switched MOS capacitors leave their drain-source node floating while the code bit is 0, and 1 GOhm
+from those four nodes to ground let the register bench finish at tt. The benches now use a shunt of 1e10 Ohm on
+every node (ngspice's rshunt, 1e9 Ohm in the register bench) and feed the supply through 1 mOhm, with which the
+reg runs at tt finished. Some runs at other corners still stop, and those rows stand in the pending list with the
+time of the stop. The supply's own impedance is not covered by a row.
+
+4.4 Register bench sequence after the request qualification
+-----------------------------------------------------------
+
+Once the controller stopped raising en for an up request with unit 15 on (4.2), en fell as soon as the register
+filled, about 40 ns before the bench's dn request, so the lockout figure read -60 ns. The bench now ends its first
+steady up short of full, raises dn 3 ns later, and fills the register in a second steady up. Its thermometer-order
+check also starts after the 200 ns supply ramp, because at VIN near 0.6 V on that ramp every pre-driver briefly
+read low. Power-up with the specification's 2 us ramp is judged by the powerup bench.

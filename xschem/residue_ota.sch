@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {residue_ota.sch  residue-loop OTA and residue PMOS} 0 -1250 0 0 0.4 0.4 {}
+T {residue_ota.sch  residue OTA and residue PMOS (written by xschem/generate/residue_ota.py)} 0 -1250 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -1150 0 0 {name=p1 lab=vin}
 C {iopin.sym} -400 -1130 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -400 -1110 0 0 {name=p3 lab=vref}
@@ -37,24 +37,24 @@ C {lab_pin.sym} 20 -630 0 0 {name=l14 lab=vin}
 C {lab_pin.sym} -20 -600 0 0 {name=l15 lab=pfloor}
 C {lab_pin.sym} 20 -600 0 0 {name=l16 lab=vin}
 T {floor diode} 50 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -350 -600 0 0 {name=MFO l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -350 -600 0 0 {name=MFO l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -330 -570 0 0 {name=l17 lab=nadapt}
 C {lab_pin.sym} -330 -630 0 0 {name=l18 lab=vin}
 C {lab_pin.sym} -370 -600 0 0 {name=l19 lab=pfloor}
 C {lab_pin.sym} -330 -600 0 0 {name=l20 lab=vin}
-T {floor into adaptive diode: 0.5 uA} -300 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -350 -450 0 0 {name=MSL l=2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {floor into adaptive diode: 1 uA} -300 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -350 -450 0 0 {name=MSL l=2u w=120u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -330 -420 0 0 {name=l21 lab=slim}
 C {lab_pin.sym} -330 -480 0 0 {name=l22 lab=vin}
 C {lab_pin.sym} -370 -450 0 0 {name=l23 lab=pfloor}
 C {lab_pin.sym} -330 -450 0 0 {name=l24 lab=vin}
-T {sense clamp: 20 uA} -300 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=MSE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense clamp: 30 uA, sets gm1 at heavy load} -300 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=MSE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -420 0 0 {name=l25 lab=nadapt}
 C {lab_pin.sym} 20 -480 0 0 {name=l26 lab=slim}
 C {lab_pin.sym} -20 -450 0 0 {name=l27 lab=vctrl}
 C {lab_pin.sym} 20 -450 0 0 {name=l28 lab=vin}
-T {sense: 1/200 of the residue} 50 -460 0 0 0.2 0.2 {}
+T {sense: 1/100 of the residue} 50 -460 0 0 0.2 0.2 {}
 T {adaptive bias (Ia = floor + sense)} 0 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l29 lab=nadapt}
@@ -86,12 +86,12 @@ C {lab_pin.sym} 20 370 0 0 {name=l46 lab=vin}
 C {lab_pin.sym} -20 400 0 0 {name=l47 lab=vbp}
 C {lab_pin.sym} 20 400 0 0 {name=l48 lab=vin}
 T {vbp diode: sources carry 3 Ia} 50 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 550 0 0 {name=MPQ l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 550 0 0 {name=MPQ l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 580 0 0 {name=l49 lab=vbpc}
 C {lab_pin.sym} 20 520 0 0 {name=l50 lab=vin}
 C {lab_pin.sym} -20 550 0 0 {name=l51 lab=vbpc}
 C {lab_pin.sym} 20 550 0 0 {name=l52 lab=vin}
-T {vbpc diode: low, MCO is a switch at the top} 50 540 0 0 0.2 0.2 {}
+T {vbpc diode: low, MCO is a switch at the top, 2u is best for the VOUT error at ff} 50 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPN l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 0 {name=l53 lab=vbnc}
 C {lab_pin.sym} 20 670 0 0 {name=l54 lab=vin}
@@ -110,26 +110,26 @@ C {lab_pin.sym} 20 970 0 0 {name=l62 lab=vin}
 C {lab_pin.sym} -20 1000 0 0 {name=l63 lab=vbp}
 C {lab_pin.sym} 20 1000 0 0 {name=l64 lab=vin}
 T {vbnc2 branch: Ia/2} 50 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1150 0 0 {name=MNT l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1150 0 0 {name=MNT l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1120 0 0 {name=l65 lab=vbnc2}
 C {lab_pin.sym} 20 1180 0 0 {name=l66 lab=nrep}
 C {lab_pin.sym} -20 1150 0 0 {name=l67 lab=vbnc2}
 C {lab_pin.sym} 20 1150 0 0 {name=l68 lab=gnd}
-T {replica of MKT, 1.5x wide for its DIBL at the top} 50 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MNR l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of MKT, 24u sets the VOUT error at ff, no load} 50 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MNR l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l69 lab=nrep}
 C {lab_pin.sym} 20 1330 0 0 {name=l70 lab=gnd}
 C {lab_pin.sym} -20 1300 0 0 {name=l71 lab=nrep}
 C {lab_pin.sym} 20 1300 0 0 {name=l72 lab=gnd}
 T {replica of MNM at its current density} 50 1290 0 0 0.2 0.2 {}
 T {folded cascode} 700 -1150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -1050 0 0 {name=MIR l=3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -1050 0 0 {name=MIR l=1u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -1080 0 0 {name=l73 lab=fold_out}
 C {lab_pin.sym} 720 -1020 0 0 {name=l74 lab=tail}
 C {lab_pin.sym} 680 -1050 0 0 {name=l75 lab=vref}
 C {lab_pin.sym} 720 -1050 0 0 {name=l76 lab=gnd}
-T {input: area for offset, gm below cascode gm} 750 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -900 0 0 {name=MIF l=3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input: W/L 96, near weak inversion up to the clamp} 750 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -900 0 0 {name=MIF l=1u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -930 0 0 {name=l77 lab=fold_mir}
 C {lab_pin.sym} 720 -870 0 0 {name=l78 lab=tail}
 C {lab_pin.sym} 680 -900 0 0 {name=l79 lab=vfb}
@@ -177,13 +177,13 @@ C {lab_pin.sym} 720 180 0 0 {name=l106 lab=nkt}
 C {lab_pin.sym} 680 150 0 0 {name=l107 lab=vbnc2}
 C {lab_pin.sym} 720 150 0 0 {name=l108 lab=gnd}
 T {top cascode: holds MKO drain at the mirror node} 750 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MNM l=6u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MNM l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 0 {name=l109 lab=ncm}
 C {lab_pin.sym} 720 330 0 0 {name=l110 lab=gnd}
 C {lab_pin.sym} 680 300 0 0 {name=l111 lab=mirror}
 C {lab_pin.sym} 720 300 0 0 {name=l112 lab=gnd}
-T {mirror: long L, area for offset} 750 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 450 0 0 {name=MNO l=6u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror: W/L 8, low Vdsat at the clamp, Vgs still clears MKM at ff} 750 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 450 0 0 {name=MNO l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 420 0 0 {name=l113 lab=nco}
 C {lab_pin.sym} 720 480 0 0 {name=l114 lab=gnd}
 C {lab_pin.sym} 680 450 0 0 {name=l115 lab=mirror}
@@ -199,33 +199,37 @@ T {residue: three pass units} 1450 -1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -900 0 0 {name=CC model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -930 0 0 {name=l121 lab=vout}
 C {lab_pin.sym} 1400 -870 0 0 {name=l122 lab=nco}
-T {Ahuja: 1.6 pF into MKO source, stays a cascode at no load} 1430 -910 0 0 0.2 0.2 {}
+T {Ahuja into MKO source: 1.6 pF, no limit on falling edges} 1430 -910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 -900 0 0 {name=CCP model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -930 0 0 {name=l123 lab=vout}
+C {lab_pin.sym} 1900 -870 0 0 {name=l124 lab=fold_out}
+T {Ahuja into MCO source: 1.6 pF, no limit on rising edges} 1930 -910 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -800 0 0 {name=CA model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -830 0 0 {name=l123 lab=nadapt}
-C {lab_pin.sym} 1400 -770 0 0 {name=l124 lab=gnd}
+C {lab_pin.sym} 1400 -830 0 0 {name=l125 lab=nadapt}
+C {lab_pin.sym} 1400 -770 0 0 {name=l126 lab=gnd}
 T {2 pF: adaptive bias settles below crossover} 1430 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -700 0 0 {name=CBN model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -730 0 0 {name=l125 lab=vbnc}
-C {lab_pin.sym} 1400 -670 0 0 {name=l126 lab=gnd}
+C {lab_pin.sym} 1400 -730 0 0 {name=l127 lab=vbnc}
+C {lab_pin.sym} 1400 -670 0 0 {name=l128 lab=gnd}
 T {0.5 pF: cascode gate bypass} 1430 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -600 0 0 {name=CBP model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -630 0 0 {name=l127 lab=vin}
-C {lab_pin.sym} 1400 -570 0 0 {name=l128 lab=vbpc}
+C {lab_pin.sym} 1400 -630 0 0 {name=l129 lab=vin}
+C {lab_pin.sym} 1400 -570 0 0 {name=l130 lab=vbpc}
 T {0.5 pF: cascode gate bypass} 1430 -610 0 0 0.2 0.2 {}
 T {wire loads} 1400 -450 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 -350 0 0 {name=CWC model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 -380 0 0 {name=l129 lab=vctrl}
-C {lab_pin.sym} 1400 -320 0 0 {name=l130 lab=gnd}
+C {lab_pin.sym} 1400 -380 0 0 {name=l131 lab=vctrl}
+C {lab_pin.sym} 1400 -320 0 0 {name=l132 lab=gnd}
 T {vctrl: residue, sense and comparators} 1430 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 -250 0 0 {name=CWO model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1400 -280 0 0 {name=l131 lab=vout}
-C {lab_pin.sym} 1400 -220 0 0 {name=l132 lab=gnd}
+C {lab_pin.sym} 1400 -280 0 0 {name=l133 lab=vout}
+C {lab_pin.sym} 1400 -220 0 0 {name=l134 lab=gnd}
 T {vout: sink and Cc strap} 1430 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 -150 0 0 {name=CWF model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 -180 0 0 {name=l133 lab=fold_out}
-C {lab_pin.sym} 1400 -120 0 0 {name=l134 lab=gnd}
-T {fold_out: source to cascode} 1430 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 -180 0 0 {name=l135 lab=fold_out}
+C {lab_pin.sym} 1400 -120 0 0 {name=l136 lab=gnd}
+T {fold_out: source to cascode and CCP} 1430 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 -50 0 0 {name=CWA model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1400 -80 0 0 {name=l135 lab=nadapt}
-C {lab_pin.sym} 1400 -20 0 0 {name=l136 lab=gnd}
+C {lab_pin.sym} 1400 -80 0 0 {name=l137 lab=nadapt}
+C {lab_pin.sym} 1400 -20 0 0 {name=l138 lab=gnd}
 T {nadapt: sense drain back to bias} 1430 -60 0 0 0.2 0.2 {}

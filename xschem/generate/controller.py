@@ -21,6 +21,12 @@ s.sec("input inverters")
 s.inv("up", "upb", 0.5, 0.3, why="minimum logic")
 s.inv("dn", "dnb", 0.5, 0.3, why="minimum logic")
 
+s.sec("requests that can move a unit")
+s.note("A dn request with unit 0 off, or an up request with unit 15\non, moves nothing, so it must neither raise en nor arm the lockout.")
+s.inv("last", "lastb", 0.5, 0.3, why="minimum logic")
+s.nor2("upb", "lastb", "upq", 0.5, 0.3, why="upq = up & unit 15 off")
+s.nor2("dnb", "first", "dnq", 0.5, 0.3, why="dnq = dn & unit 0 on")
+
 s.sec("supply detector")
 s.pmos("sense", "sense", "vin", 2.0, 0.5, why="diode: sense = vin - |vtp|")
 s.nmos("sense", "vin", "gnd", 0.15, 3.0, why="weak: sets the diode current")
@@ -63,8 +69,8 @@ s.nand2("lock", "dirb", "upok", 0.5, 0.5, why="minimum logic")
 s.nand2("lock", "dir", "dnok", 0.5, 0.5, why="minimum logic")
 
 s.sec("direction latch")
-s.nand3("up", "dnb", "upok", "setb", 0.5, 0.6, why="3 in series: 2x minimum")
-s.nand3("dn", "upb", "dnok", "resetb", 0.5, 0.6, why="3 in series: 2x minimum")
+s.nand3("upq", "dnb", "upok", "setb", 0.5, 0.6, why="3 in series: 2x minimum")
+s.nand3("dnq", "upb", "dnok", "resetb", 0.5, 0.6, why="3 in series: 2x minimum")
 s.nand2("setb", "dirqb", "dirq", 0.5, 0.5, why="minimum logic")
 s.nand2("resetb", "dirq", "dirqb", 0.5, 0.5, why="minimum logic")
 s.inv("dirq", "dirb", 0.6, 0.3, why="drives the output inverter")
@@ -72,8 +78,8 @@ s.inv("dirb", "dir", 2.0, 1.0, why="16 stage inputs plus wire, 80 fF")
 s.cpara("dir", "gnd", "20f", why="wire along the register")
 
 s.sec("enable")
-s.nand3("up", "dnb", "dir", "fwdb", 0.5, 0.6, why="reads dir at the output: settled")
-s.nand3("dn", "upb", "dirb", "bwdb", 0.5, 0.6, why="3 in series: 2x minimum")
+s.nand3("upq", "dnb", "dir", "fwdb", 0.5, 0.6, why="reads dir at the output: settled")
+s.nand3("dnq", "upb", "dirb", "bwdb", 0.5, 0.6, why="3 in series: 2x minimum")
 s.nand2("fwdb", "bwdb", "go", 0.5, 0.5, why="minimum logic")
 s.inv("go", "gob", 0.5, 0.3, why="minimum logic")
 s.nor2("clr", "gob", "enq", 1.0, 0.3, why="en held low by clr")
@@ -85,7 +91,7 @@ s.sec("timer capacitor")
 s.note("The timer cap is tied to vin to hold the timer node\nat vin while the supply ramps.")
 
 ports = [("iopin", "vin"), ("iopin", "gnd"), ("ipin", "up"), ("ipin", "dn"), ("ipin", "vbn"),
-         ("opin", "en"), ("opin", "dir"), ("opin", "clr")]
+         ("ipin", "first"), ("ipin", "last"), ("opin", "en"), ("opin", "dir"), ("opin", "clr")]
 s.write(TARGET, ports)
 
 # cmim between vin and timer

@@ -1,0 +1,186 @@
+# ============================================================================
+# window.py           writes the window schematic as text
+# ============================================================================
+import os
+import sys
+
+STACK = 32
+params = dict(
+    unit_w="0.4u", low_w="1.2u", high_w="2.4u",
+    sink_unit_w="2u", sink_low_w="2.68u", sink_high_w="1.36u", sink_l="20u", sink_high_l="40u",
+    tail1_w="16u", tail1_ng=4, in1_w="12u", in1_l="0.5u", in1_ng=4, load_w="0.22u", load_l="3.2u",
+    tail2_w="12u", tail2_ng=3, in2_w="2u", in2_l="0.5u", mirror_w="0.5u", mirror_l="2u",
+    inv1_pw="0.15u", inv1_pl="0.3u", inv1_nw="0.5u", inv2_pw="1u", inv2_nw="0.5u",
+)
+HERE = os.path.dirname(os.path.abspath(__file__))
+OUTPUT = os.path.join(HERE, "..", "window.sch") if os.path.basename(HERE) == "generate" else os.path.join(HERE, "window.sch")
+for arg in sys.argv[1:]:
+    key, value = arg.split("=")
+    if key == "output":
+        OUTPUT = value
+    else:
+        params[key] = value
+
+lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+count = {"M": 0, "C": 0, "l": 0}
+
+
+def text(x, y, words, size=0.25):
+    lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
+
+
+def rule(x, y, length=1400):
+    lines.append(f"L 4 {x} {y} {x + length} {y} {{}}")
+
+
+def section(x, y, title):
+    text(x, y, title, 0.4)
+    rule(x, y + 40)
+
+
+def label(x, y, net, flip=0):
+    count["l"] += 1
+    lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{count['l']} sel=true lab={net}}}".replace(" sel=true", ""))
+
+
+def mos(kind, x, y, d, g, s, b, w, l, ng=1, note=None):
+    count["M"] += 1
+    name = f"M{count['M']}"
+    lines.append(f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng={ng} m=1 "
+                 f"model=sg13_lv_{kind} spiceprefix=X}}")
+    if kind == "pmos":
+        pins = {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}
+    else:
+        pins = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
+    for pin, net in (("d", d), ("g", g), ("s", s), ("b", b)):
+        dx, dy = pins[pin]
+        label(x + dx, y + dy, net, 1 if pin != "g" else 0)
+    if note:
+        text(x - 60, y - 80, note, 0.2)
+    return name
+
+
+def cap(symbol, x, y, top, bottom, note=None, **values):
+    count["C"] += 1
+    name = f"C{count['C']}"
+    if symbol == "cap_cpara":
+        body = f"name={name} model=cparasitic C={values['C']} spiceprefix=X"
+    else:
+        body = f"name={name} model=cap_cmim w={values['w']} l={values['l']} m=1 spiceprefix=X"
+    lines.append(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{{body}}}")
+    label(x, y - 30, top, 1)
+    label(x, y + 30, bottom, 1)
+    if note:
+        text(x - 40, y - 80, note, 0.2)
+
+
+def stack(x, y, top, bottom, gate, prefix, w, note):
+    nodes = [top] + [f"{prefix}_{i}" for i in range(1, STACK)] + [bottom]
+    for i in range(STACK):
+        column, row = divmod(i, 8)
+        mos("pmos", x + 140 * column, y + 100 * row, nodes[i + 1], gate, nodes[i], "vin", w, "0.13u",
+            note=note if i == 0 else None)
+
+
+# banner and ports
+text(-400, -1000, "window.sch  window comparators and thresholds (written by xschem/generate/window.py)", 0.5)
+rule(-400, -950, 3200)
+ports = [("iopin", "vin"), ("iopin", "gnd"), ("ipin", "vout"), ("ipin", "vctrl"), ("ipin", "ibias"),
+         ("opin", "up"), ("opin", "dn"), ("opin", "vbn")]
+for index, (symbol, net) in enumerate(ports):
+    lines.append(f"C {{{symbol}.sym}} -400 {-880 + 20 * index} 0 0 {{name=p{index + 1} lab={net}}}")
+
+# bias
+section(0, -900, "Bias")
+mos("nmos", 0, -700, "ibias", "ibias", "gnd", "gnd", "5u", "4u", ng=5, note="ibias diode: 5 uA, 1u fingers")
+mos("nmos", 160, -700, "vbp", "ibias", "gnd", "gnd", "2u", "4u", ng=2, note="2 of 5 fingers: 2 uA")
+mos("pmos", 320, -700, "vbp", "vbp", "vin", "vin", "4u", "4u", note="vbp diode: 2 uA, long for low CLM")
+mos("pmos", 480, -700, "vbn", "vbp", "vin", "vin", "4u", "4u", note="2 uA into the vbn diode")
+mos("nmos", 640, -700, "vbn", "vbn", "gnd", "gnd", "1u", "1u", note="delay-cell reference: 1u/1u at 2 uA")
+cap("cap_cmim", 800, -700, "vbn", "gnd", w="12u", l="12u", note="kickback from 20 starved gates")
+cap("cap_cpara", 900, -700, "vbn", "gnd", C="5f", note="vbn route")
+
+# unit replica
+section(0, -500, "Unit replica and drain servo")
+stack(0, -300, "vin", "unit_drain", "gnd", "unit_stack", params["unit_w"],
+      "0.4u x 32 in series: low current, area for matching")
+mos("nmos", 1200, -300, "unit_drain", "sink_gate", "gnd", "gnd", params["sink_unit_w"], params["sink_l"],
+    note="unit sink: long, strong inversion for matching")
+mos("nmos", 1400, -300, "vin", "unit_drain", "unit_shift", "gnd", "2u", "2u",
+    note="level shift so the pair can reach the sink gate")
+mos("nmos", 1400, -140, "unit_shift", "ibias", "gnd", "gnd", "0.3u", "4u", note="0.3 uA")
+mos("pmos", 1560, -450, "unit_tail", "vbp", "vin", "vin", "1u", "4u", note="tail 0.5 uA")
+mos("pmos", 1560, -300, "unit_mirror", "unit_shift", "unit_tail", "vin", "2u", "2u", note="servo pair: 4 um2 each")
+mos("pmos", 1720, -300, "sink_gate", "vout_shift", "unit_tail", "vin", "2u", "2u")
+mos("nmos", 1560, -140, "unit_mirror", "unit_mirror", "gnd", "gnd", "0.5u", "8u",
+    note="servo load: Vgs near the sink gate, so no systematic offset")
+mos("nmos", 1720, -140, "sink_gate", "unit_mirror", "gnd", "gnd", "0.5u", "8u")
+cap("cap_cpara", 1900, -300, "vout", "gnd", C="3f", note="vout sense route")
+cap("cap_cmim", 2040, -300, "sink_gate", "unit_drain", w="20u", l="20u",
+    note="Miller across the unit sink: ends a 6 MHz limit cycle at ss")
+
+# lower threshold
+section(0, 500, "Lower threshold (up)")
+stack(0, 700, "vin", "low_drain", "vth_lo", "low_stack", params["low_w"],
+      "residue replica: 3x the unit replica width")
+mos("nmos", 1200, 700, "low_drain", "sink_gate", "gnd", "gnd", params["sink_low_w"], params["sink_l"],
+    note="1.34x unit sink: edge near 1.55 units")
+mos("nmos", 1400, 700, "vin", "vout", "vout_shift", "gnd", "2u", "2u", note="level shift so a PMOS pair can drive vth_lo low")
+mos("nmos", 1400, 860, "vout_shift", "ibias", "gnd", "gnd", "0.3u", "4u", note="0.3 uA")
+mos("nmos", 1560, 700, "vin", "low_drain", "low_shift", "gnd", "2u", "2u")
+mos("nmos", 1560, 860, "low_shift", "ibias", "gnd", "gnd", "0.3u", "4u")
+mos("pmos", 1720, 550, "low_tail", "vbp", "vin", "vin", "1u", "4u", note="tail 0.5 uA")
+mos("pmos", 1720, 700, "low_mirror", "low_shift", "low_tail", "vin", "2u", "2u", note="servo pair: 4 um2 each")
+mos("pmos", 1880, 700, "vth_lo", "vout_shift", "low_tail", "vin", "2u", "2u")
+mos("nmos", 1720, 860, "low_mirror", "low_mirror", "gnd", "gnd", "1u", "2u", note="servo load")
+mos("nmos", 1880, 860, "vth_lo", "low_mirror", "gnd", "gnd", "1u", "2u")
+cap("cap_cmim", 2040, 700, "vth_lo", "low_drain", w="8u", l="8u", note="Miller across the replica: about 100 fF")
+cap("cap_cpara", 2140, 700, "vth_lo", "gnd", C="3f", note="threshold route")
+cap("cap_cmim", 2240, 700, "vth_lo", "gnd", w="20u", l="20u", note="absorbs comparator kickback: 0.6 pF")
+
+# upper threshold
+section(0, 1600, "Upper threshold (dn)")
+stack(0, 1800, "vin", "vth_hi", "vth_hi", "high_stack", params["high_w"],
+      "6x unit replica width, diode: saturated at 0.2 unit")
+mos("nmos", 1200, 1800, "vth_hi", "sink_gate", "gnd", "gnd", params["sink_high_w"], params["sink_high_l"],
+    note="0.34x unit sink: edge near 0.2 unit")
+cap("cap_cpara", 1400, 1800, "vth_hi", "gnd", C="3f", note="threshold route")
+cap("cap_cmim", 1500, 1800, "vth_hi", "gnd", w="20u", l="20u", note="absorbs comparator kickback: 0.6 pF")
+
+
+def comparator(x, y, reference, output, prefix, asserting_low):
+    p = params
+    tail, vctrl_drain, reference_drain = f"{prefix}_tail", f"{prefix}_a", f"{prefix}_b"
+    second_tail, mirror, second, buffer = f"{prefix}_tail2", f"{prefix}_mirror", f"{prefix}_stage2", f"{prefix}_inv"
+    # stage2 output device takes the preamp side that falls when the output asserts
+    falling, rising = (vctrl_drain, reference_drain) if asserting_low == "a" else (reference_drain, vctrl_drain)
+
+    mos("pmos", x, y, tail, "vbp", "vin", "vin", p["tail1_w"], "4u", ng=p["tail1_ng"], note="preamp tail 8 uA")
+    mos("pmos", x, y + 150, vctrl_drain, "vctrl", tail, "vin", p["in1_w"], p["in1_l"], ng=p["in1_ng"],
+        note="input pair: 6 um2 each for offset, weak inversion")
+    mos("pmos", x + 160, y + 150, reference_drain, reference, tail, "vin", p["in1_w"], p["in1_l"], ng=p["in1_ng"])
+    mos("nmos", x, y + 300, vctrl_drain, "vin", "gnd", "gnd", p["load_w"], p["load_l"],
+        note="triode load: 0.22u wide so the 4 nm width spread stays under 2%")
+    mos("nmos", x + 160, y + 300, reference_drain, "vin", "gnd", "gnd", p["load_w"], p["load_l"])
+
+    mos("pmos", x + 360, y, second_tail, "vbp", "vin", "vin", p["tail2_w"], "4u", ng=p["tail2_ng"], note="second tail 6 uA")
+    mos("pmos", x + 360, y + 150, mirror, rising, second_tail, "vin", p["in2_w"], p["in2_l"], note="second pair: 1 um2, offset divided by the preamp gain")
+    mos("pmos", x + 520, y + 150, second, falling, second_tail, "vin", p["in2_w"], p["in2_l"])
+    mos("nmos", x + 360, y + 300, mirror, mirror, "gnd", "gnd", p["mirror_w"], p["mirror_l"], note="mirror load: long, strong inversion, low gm for offset")
+    mos("nmos", x + 520, y + 300, second, mirror, "gnd", "gnd", p["mirror_w"], p["mirror_l"])
+
+    mos("nmos", x + 520, y + 450, second_tail, second_tail, second, "gnd", "0.5u", "0.13u",
+        note="clamp: stage2 rests a Vgs below tail2, not at gnd, so it swings less")
+    mos("pmos", x + 720, y + 150, buffer, second, "vin", "vin", p["inv1_pw"], p["inv1_pl"], note="weak PMOS: trip near the mirror voltage")
+    mos("nmos", x + 720, y + 300, buffer, second, "gnd", "gnd", p["inv1_nw"], "0.13u")
+    mos("pmos", x + 880, y + 150, output, buffer, "vin", "vin", p["inv2_pw"], "0.13u", note="drives 10 fF")
+    mos("nmos", x + 880, y + 300, output, buffer, "gnd", "gnd", p["inv2_nw"], "0.13u")
+    cap("cap_cpara", x + 1060, y + 150, output, "gnd", C="3f", note="output route")
+
+
+section(0, 2700, "Comparators")
+comparator(0, 2900, "vth_hi", "dn", "dn", "a")
+comparator(0, 3500, "vth_lo", "up", "up", "b")
+cap("cap_cpara", 1200, 3200, "vctrl", "gnd", C="5f", note="vctrl route to both comparators")
+
+open(OUTPUT, "w").write("\n".join(lines) + "\n")
