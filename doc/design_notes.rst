@@ -234,3 +234,5 @@ filled, about 40 ns before the bench's dn request, so the lockout figure read -6
 steady up short of full, raises dn 3 ns later, and fills the register in a second steady up. Its thermometer-order
 check also starts after the 200 ns supply ramp, because at VIN near 0.6 V on that ramp every pre-driver briefly
 read low. Power-up with the specification's 2 us ramp is judged by the powerup bench.
+At ff the first steady up still fills all 16 units before the dn request (stage delay 4.76 ns), so the lockout
+figure there reads -31.8 ns. The sequence needs a shorter first request at the fast corner.

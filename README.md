@@ -30,11 +30,45 @@ that is not built, is listed in `signoff/pending`, which CI prints.
 
 ## 2 Results
 
-The table below is the last run of `signoff run signoff/lovtrak.toml`. Every figure comes from the schematic
-(transistor-level ngspice with estimated wire loads, no layout). Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C)
-and ff (1.32 V, 125 C).
+Every figure comes from the schematic (transistor-level ngspice with estimated wire loads, no layout). Corners
+are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C), each at VREF 0.6 and 0.9 V.
 
-RESULTS_TABLE
+The figures come from `signoff run signoff/lovtrak.toml` as `.ci/run` ran it in a fresh clone of commit 112a840.
+The circuits and benches have not changed since, and later commits changed only the pending list and documents. "stop" marks a run in which ngspice stopped with a time step too small before the figure
+was taken. Every such run, and every missed row, stands in `signoff/pending`.
+
+| Row (bench) | Limit | tt 0.6 V | tt 0.9 V | ss 0.6 V | ss 0.9 V | ff 0.6 V | ff 0.9 V |
+|---|---|---|---|---|---|---|---|
+| VOUT error, worst plateau (reg) | 2 % | 0.54 | 0.059 | stop | stop | stop | 0.25 |
+| Droop, 0 to 15 mA (reg) | 120 mV | | 79.1 | | stop | | 126.9 |
+| Ripple at 5 mA (reg) | 10 mV | 0.0003 | 0.0004 | stop | stop | stop | 0.0009 |
+| Switchings at 5 mA (reg) | 0 | 0 | 0 | stop | stop | stop | 0 |
+| Start-up (reg) | 10 us | 4.42 | 2.98 | stop | stop | stop | 2.11 |
+| No-load error (reg) | 1 % | 0.011 | 0.014 | stop | stop | stop | 0.20 |
+| Quiescent current (reg) | 160 uA | 97.5 | 97.2 | | | | |
+| Phase margin, 0.5 to 15 mA (loop) | 45 deg | 48.1 | 63.3 | 53.9 | 69.5 | 65.5 | 58.5 |
+| Phase margin at no load (loop) | 45 deg | 64.6 | 63.0 | 68.7 | 65.7 | 52.3 | 46.0 |
+| Crossover at the least margin (loop) | printed | 24.6 MHz | 21.2 MHz | 19.1 MHz | 14.0 MHz | 24.0 MHz | 25.1 MHz |
+| Residue at the vctrl floor (ota_floor) | 2.3 units | | | 2.53 | 2.69 | | |
+| Units moved by a half-unit step (step) | 1 | 1 | 1 | stop | 1 | 1 | stop |
+| Units taken back after it (step) | 0 | 0 | 0 | stop | 0 | 0 | stop |
+
+The rows under mismatch and the block rows are below, from the same run.
+
+| Row (bench) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Comparator offset sigma, upper edge (offset, 30 samples) | 5 mV | 2.01 | 1.86 | 2.12 |
+| Comparator offset sigma, lower edge (offset, 30 samples) | 5 mV | 2.12 | 1.98 | 2.43 |
+| OTA offset, mean +/- 3 sigma at VREF 0.6 V (ota_offset, 30 samples) | 6 mV | -2.66 to 2.55 | -2.64 to 2.35 | -5.06 to 0.66 |
+| dn edge, both VREF (edges, 10 samples each) | 0.15 to 0.3 units | 0.208 to 0.284 | 0.188 to 0.280 | 0.214 to 0.287 |
+| up edge, all corners and VREF (edges, 60 samples) | 1.5 to 1.6 units | 1.411 to 1.759, 33 outside | | |
+| Units on during a 2 us ramp (powerup, 10 samples) | 0 | 0 | 0 | 0 |
+| Stage delay at code 10 (register) | 6 ns | 4.86 | stop | 4.76 |
+| Lockout (register) | 15 to 30 ns | 21.4 | stop | -31.8 (bench) |
+| Quiescent current, stretch (reg) | 100 uA | 97.5 | | |
+| Droop, stretch (reg) | 80 mV | 79.1 at 0.9 V | | |
+
+The slow power-up ramp (powerup_slow, ss) stopped in ngspice at 22.09 us, and the model rows have no bench yet.
 
 ## 3 Use
 
