@@ -34,7 +34,8 @@ Every figure comes from the schematic (transistor-level ngspice with estimated w
 are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C), each at VREF 0.6 and 0.9 V.
 
 The figures come from `signoff run signoff/lovtrak.toml` as `.ci/run` ran it in a fresh clone of commit 112a840.
-The circuits and benches have not changed since, and later commits changed only the pending list and documents. "stop" marks a run in which ngspice stopped with a time step too small before the figure
+The circuits and benches have not changed since, and later commits changed only the pending list and documents.
+The run of `.ci/run` on commit 26c4822 gave the same figures and ended SIGNOFF OPEN in 1316 s. "stop" marks a run in which ngspice stopped with a time step too small before the figure
 was taken. Every such run, and every missed row, stands in `signoff/pending`.
 
 | Row (bench) | Limit | tt 0.6 V | tt 0.9 V | ss 0.6 V | ss 0.9 V | ff 0.6 V | ff 0.9 V |
