@@ -10,7 +10,7 @@ PYTHON    ?= python3
 
 CORNER    ?= tt
 VREF      ?= 0.9
-TEMP      ?= 27
+TEMP      ?=
 VIN       ?=
 
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -45,12 +45,12 @@ check-args:
 	  *) echo "CORNER=$(CORNER) is not a corner: use tt, ss or ff"; exit 2;; esac
 	@$(PYTHON) -c 'import sys; v = float(sys.argv[1]); sys.exit(0 if 0.6 <= v <= 0.9 else 1)' "$(VREF)" 2>/dev/null \
 	  || { echo "VREF=$(VREF) is outside the range: use a number from 0.6 to 0.9 (V)"; exit 2; }
-	@$(PYTHON) -c 'import sys; v = float(sys.argv[1]); sys.exit(0 if -40 <= v <= 125 else 1)' "$(TEMP)" 2>/dev/null \
+	@[ -z "$(TEMP)" ] || $(PYTHON) -c 'import sys; v = float(sys.argv[1]); sys.exit(0 if -40 <= v <= 125 else 1)' "$(TEMP)" 2>/dev/null \
 	  || { echo "TEMP=$(TEMP) is not a temperature: use a number from -40 to 125 (C)"; exit 2; }
 	@[ -z "$(VIN)" ] || $(PYTHON) -c 'import sys; v = float(sys.argv[1]); sys.exit(0 if 1.08 <= v <= 1.32 else 1)' "$(VIN)" 2>/dev/null \
 	  || { echo "VIN=$(VIN) is outside the range: use a number from 1.08 to 1.32 (V)"; exit 2; }
 
-AT := --at vref=$(VREF) --at temp=$(TEMP) $(if $(VIN),--at vdd=$(VIN))
+AT := --at vref=$(VREF) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN))
 
 # ----------------------------------------------------------------------------
 # Simulation

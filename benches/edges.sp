@@ -52,6 +52,7 @@ meas tran up_release when v(up)=$&half fall=1
 meas tran dn_assert  when v(dn)=$&half rise=1
 
 * load in units is 1.8 t / 5 us rising and 1.8 (10 us - t) / 5 us falling
+* The residue also carries the OTA's 10 uA minimum-load sink, under 0.01 unit, which the edges leave out.
 let edge_dn_units = 0.5 * 1.8 * (dn_release + 10u - dn_assert) / 5u
 let edge_up_units = 0.5 * 1.8 * (up_assert + 10u - up_release) / 5u
 let edge_width_units = edge_up_units - edge_dn_units

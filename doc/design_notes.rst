@@ -97,6 +97,25 @@ moves at 85 to 124 V/us on a unit handover, and the same step droops 78 mV with 
 A dead-zone booster into vctrl, with about 700 uS of gain against 70 uS of input gm and no compensation of its own,
 made VOUT ring by 170 mV after a load step. It was dropped in favour of the split Ahuja capacitor.
 
+1.13 Cuts of the third OTA that were dropped
+--------------------------------------------
+
+Four trials of the third OTA cut failed and were reverted (loop and ota_offset benches). Dropping the replica-biased
+top cascode let the output cascode's drain leave the mirror level and cost 8 dB of mid-swing gain. Doubling the
+adaptive current with the 24 um by 6 um mirror gave 0.35 V of saturation voltage at 80 uA, so the loop gain at the
+window's lower edge fell to 12 to 25 dB and VOUT was 20 mV low; a 48 um by 3 um mirror instead sat at 0.10 V of gate
+voltage at ff, 125 C and left VOUT 8.5 mV high at no load. The mirror is now 32 um by 4 um. Folding sources at 2.5
+times the adaptive current raised the floor but dropped the margin to 40 to 44 degrees, and a 48 um replica
+cascode shifted the offset to -9 to -11 mV at ff. The sources stay at 3 times and the replica at 24 um.
+
+1.14 Operating points lost at ss
+--------------------------------
+
+In the loop bench at ss, VREF 0.6 V, 2 mA with no unit on, the second cut's operating point fell back to a
+transient one with vfb at -0.33 V against VOUT at 0.97 V, and the bench skipped the case silently. The fallbacks
+follow the sense copy's strength. The third cut converges in every case, and the bench now counts any case whose
+vfb and VOUT differ by more than 1 mV as a failed operating point.
+
 2 Window
 ========
 
@@ -161,6 +180,21 @@ At ss with VOUT 0.6 V the first cut's unit-replica servo broke into a 6 MHz osci
 it, and vth_lo swung 29 mV peak to peak. A 20 um by 20 um cap_cmim from the sink gate to the unit drain now holds
 vth_lo within 4 mV of its rest value at every corner.
 
+2.10 Offset from small second-stage devices
+-------------------------------------------
+
+A faster second cut with a 1 um by 0.5 um second-stage pair and a 0.5 um by 0.5 um weak-inversion mirror reached
+1.6 to 2.1 ns at 30 mV, but its offset sigma was 5.3 to 5.9 mV, because a preamp gain of about 2 hardly divides the
+second stage's offset (offset bench, 30 samples). The second stage now has a 2 um by 0.5 um pair, a 0.5 um by 2 um
+mirror in strong inversion and 8 uA in the preamp, at 2.2 to 2.9 ns.
+
+2.11 Second-stage node resting at ground
+----------------------------------------
+
+The second-stage output rested at ground and climbed about 0.45 V to the inverter's trip point on every decision. A
+clamp from the second stage's tail holds it one gate voltage below the tail. With its drain on vin the clamp drew
+8 uA, so it draws from the tail instead.
+
 3 Shift register and controller
 ===============================
 
@@ -190,6 +224,13 @@ decoupled inside the window.
 
 ngspice stopped with a time step too small on vbn at every corner near the end of the lockout. 100 fF on vbn and
 tighter gmin and abstol in the register bench cleared it. The root cause was not found.
+
+3.5 Register bench too slow in one run
+--------------------------------------
+
+A single 5 us run of the register bench with a 1 ns maximum step took 5 to 9 minutes. It is split into a short
+request run at a 2 ns maximum step and a power-up run at a coarser step. A run at reltol 1e-3 shortened the stage
+delay by 7 %, so the request run keeps 1e-4.
 
 4 Whole regulator
 =================

@@ -83,7 +83,8 @@ The targets below run from the project's root.
 | `make test` | What CI runs: netlists, the measurement tests, and `signoff run` on every configuration in `signoff/` |
 | `make layout`, `make model`, `make datasheet` | Not built yet: each stops with a message |
 
-`make sim` also takes `VIN` (1.08 to 1.32 V). A corner outside tt, ss and ff, a VREF outside 0.6 to 0.9 V or a
+`make sim` also takes `VIN` (1.08 to 1.32 V). Without TEMP or VIN a run uses the corner's own temperature and
+supply (tt 27 C and 1.2 V, ss -40 C and 1.08 V, ff 125 C and 1.32 V). A corner outside tt, ss and ff, a VREF outside 0.6 to 0.9 V or a
 TEMP outside -40 to 125 C stops before any simulation, with the allowed values.
 
 ## 4 Tools
