@@ -5,9 +5,6 @@
 .include $ROOT/spice/shift_register.spice
 
 .param vdd=1.2
-* rshunt, gmin and abstol keep ngspice from stopping with a time step too small on the
-* delay cells' switched-capacitor nodes, which float while their code bit is 0
-.option method=gear reltol=1e-4 rshunt=1e9 gmin=1e-10 abstol=1e-10
 
 * ----------------------------------------
 * supply and bias
@@ -27,10 +24,10 @@ Rd0  d0   0    10k
 * comparator outputs
 * ----------------------------------------
 * an up pulse at 240 ns releases clr, then from 270 ns: three short up pulses,
-* a steady up that stops short of full, a down request inside the lockout, a
-* steady up to full, up then both (freeze), then a steady down to empty
-Vup  upsrc 0  pwl(0 0 240n 0 240.2n {vdd} 242n {vdd} 242.2n 0 270n 0 270.2n {vdd} 272n {vdd} 272.2n 0 300n 0 300.2n {vdd} 302n {vdd} 302.2n 0 330n 0 330.2n {vdd} 332n {vdd} 332.2n 0 370n 0 370.2n {vdd} 430n {vdd} 430.2n 0 485n 0 485.2n {vdd} 575n {vdd} 575.2n 0 580n 0 580.2n {vdd} 620n {vdd} 620.2n 0)
-Vdn  dnsrc 0  pwl(0 0 433n 0 433.2n {vdd} 480n {vdd} 480.2n 0 600n 0 600.2n {vdd} 760n {vdd} 760.2n 0)
+* a steady up of 40 ns that stops short of full even at ff, a down request inside
+* the lockout, a steady up to full, up then both (freeze), then a steady down to empty
+Vup  upsrc 0  pwl(0 0 240n 0 240.2n {vdd} 242n {vdd} 242.2n 0 270n 0 270.2n {vdd} 272n {vdd} 272.2n 0 300n 0 300.2n {vdd} 302n {vdd} 302.2n 0 330n 0 330.2n {vdd} 332n {vdd} 332.2n 0 370n 0 370.2n {vdd} 410n {vdd} 410.2n 0 485n 0 485.2n {vdd} 575n {vdd} 575.2n 0 580n 0 580.2n {vdd} 620n {vdd} 620.2n 0)
+Vdn  dnsrc 0  pwl(0 0 413n 0 413.2n {vdd} 460n {vdd} 460.2n 0 600n 0 600.2n {vdd} 760n {vdd} 760.2n 0)
 Rup  upsrc up  1k
 Rdn  dnsrc dn  1k
 
@@ -98,8 +95,8 @@ meas tran drain_b when v(g1)=half  rise=1 td=620n
 let drain_delay = (drain_b - drain_a)/5*1e9
 
 * lockout: dn is raised 3 ns after the up request ends
-meas tran step_end when v(en)=half  fall=1 td=429n
-meas tran dn_taken when v(dir)=half fall=1 td=429n
+meas tran step_end when v(en)=half  fall=1 td=409n
+meas tran dn_taken when v(dir)=half fall=1 td=409n
 let lockout = (dn_taken - step_end)*1e9
 meas tran en_frozen max v(en) from=601n to=619n
 let freeze_moves = abs(units_freeze_end - units_freeze_start)
@@ -123,7 +120,6 @@ let vfull = v(vin)[length(v(vin))-1]
 alter @vin[pwl] = [ 0 0 2u $&vfull ]
 alter @vup[pwl] = [ 0 0 1u 0 ]
 alter @vdn[pwl] = [ 0 0 1u 0 ]
-option reltol=1e-3
 
 tran 1n 5u 0 5n
 

@@ -3,7 +3,6 @@
 * ==========================================================================
 
 .param vdd=1.2
-.option method=gear reltol=1e-4
 
 * ----------------------------------------
 * supply and code levels

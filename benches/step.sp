@@ -4,32 +4,19 @@
 
 .include $ROOT/spice/shift_register.spice
 .include $ROOT/spice/lovtrak.spice
+.include $ROOT/benches/regulator.inc
 
 .param vref  = 0.9
 .param ibias = 5u
-.option method=gear reltol=1e-4
+.param ramp  = 2u
 
 .param base  = 1m
 .param extra = 0.5m
-
-* supply ramp
-* The supply is fed through 1 mOhm because 0.2 Ohm made ngspice stop on a time step when units switched.
-vsup   supply 0 pwl(0 0 2u {vdd})
-rsup   supply vin 1m
 
 * reference
 vrefin refin 0 {vref}
 rref   refin vref 1k
 cref   vref 0 1p
-
-* bench bias currents
-* Each source needs about 100 mV of headroom, as a mirror at VIN would.
-bota   vin ibias_ota i = {ibias}*(1 - exp(-max(v(vin) - v(ibias_ota), 0)/0.05))
-bwin   vin ibias_win i = {ibias}*(1 - exp(-max(v(vin) - v(ibias_win), 0)/0.05))
-
-* delay code 10
-rdly1  vin dly1 10k
-rdly0  dly0 0 10k
 
 xdut   vin 0 vout vref ibias_ota ibias_win dly1 dly0 lovtrak
 

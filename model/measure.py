@@ -98,6 +98,14 @@ def droop(time, vout, step_time, before, after_stop):
     return level - minimum(time, vout, step_time, after_stop)
 
 
+def overshoot_pct(time, vout, vref, stop):
+    """Highest VOUT above VREF from the start to stop, in percent of VREF, never below zero."""
+    if vref <= 0:
+        raise MeasureError(f"reference {vref} V is not positive")
+    peak = maximum(time, vout, time[0], stop)
+    return max(0.0, 100.0 * (peak - vref) / vref)
+
+
 def settle_time(time, vout, vref, band_pct, deadline):
     """Last entry into the band before the deadline.
 

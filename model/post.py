@@ -46,6 +46,7 @@ def reg_figures(waves):
 
     start = measure.settle_time(time, vout, vref, 2.0, STEP_UP)
     figures["startup_us"] = NOT_SETTLED_US if start is None else start * 1e6
+    figures["startup_overshoot_pct"] = measure.overshoot_pct(time, vout, vref, STEP_UP)
 
     # ngspice gives a source's current flowing into its positive node
     figures["iq_ua"] = -measure.mean(time, supply, 4.5e-6, STEP_UP) * 1e6

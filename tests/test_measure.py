@@ -102,6 +102,29 @@ def test_settle_time_never_entered_is_none():
     assert measure.settle_time(time, np.full_like(time, 0.5), 0.9, 2.0, 6e-6) is None
 
 
+def test_overshoot_of_damped_ring():
+    time = np.linspace(0, 6e-6, 6001)
+    vout = 0.6 * (1 - np.exp(-time / 0.2e-6) * np.cos(2 * np.pi * time / 1e-6))
+    # first peak where tan(wt) = -1/(w tau)
+    omega, tau = 2 * np.pi / 1e-6, 0.2e-6
+    angle = np.pi - np.arctan(1 / (omega * tau))
+    expected = -100.0 * np.exp(-angle / omega / tau) * np.cos(angle)
+    assert measure.overshoot_pct(time, vout, 0.6, 6e-6) == pytest.approx(expected, rel=0.02)
+
+
+def test_overshoot_ignores_peak_after_stop_and_never_negative():
+    time = np.linspace(0, 8e-6, 8001)
+    vout = np.where(time > 6.5e-6, 0.7, 0.55)
+    assert measure.overshoot_pct(time, vout, 0.6, 6e-6) == 0.0
+    assert measure.overshoot_pct(time, vout, 0.6, 8e-6) == pytest.approx(100 * 0.1 / 0.6)
+
+
+def test_overshoot_bad_reference_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(time, time, 0.0, 1e-6)
+
+
 def test_switchings_of_square_wave():
     time = np.linspace(0, 1e-6, 10001)
     vin = np.full_like(time, 1.2)

@@ -288,45 +288,179 @@ C {lab_pin.sym} 2080 -400 0 1 {name=l166 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 2120 -370 0 0 {name=l167 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2120 -400 0 0 {name=l168 sig_type=std_logic lab=gnd}
 T {switch for d0 load} 2190 -408 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -300 0 0 {name=M42 l=1.3u w=0.43u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -330 0 0 {name=l169 sig_type=std_logic lab=a1_c1}
-C {lab_pin.sym} 2080 -300 0 1 {name=l170 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 2120 -270 0 0 {name=l171 sig_type=std_logic lab=a1_c1}
-C {lab_pin.sym} 2120 -300 0 0 {name=l172 sig_type=std_logic lab=gnd}
-T {code bit d1: about +1.8 ns} 2190 -308 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -200 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=M42 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -270 0 0 {name=l169 sig_type=std_logic lab=a1_c0}
+C {lab_pin.sym} 2080 -300 0 1 {name=l170 sig_type=std_logic lab=d0}
+C {lab_pin.sym} 2120 -330 0 0 {name=l171 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2120 -300 0 0 {name=l172 sig_type=std_logic lab=vin}
+T {parks the idle load at vin: no floating node} 2190 -308 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -200 0 0 {name=M43 l=1.3u w=0.43u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -230 0 0 {name=l173 sig_type=std_logic lab=a1_c1}
-C {lab_pin.sym} 2080 -200 0 1 {name=l174 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2120 -170 0 0 {name=l175 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2080 -200 0 1 {name=l174 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 2120 -170 0 0 {name=l175 sig_type=std_logic lab=a1_c1}
 C {lab_pin.sym} 2120 -200 0 0 {name=l176 sig_type=std_logic lab=gnd}
-T {switch for d1 load} 2190 -208 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=M44 l=1u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -130 0 0 {name=l177 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2080 -100 0 1 {name=l178 sig_type=std_logic lab=b1}
+T {code bit d1: about +1.8 ns} 2190 -208 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -130 0 0 {name=l177 sig_type=std_logic lab=a1_c1}
+C {lab_pin.sym} 2080 -100 0 1 {name=l178 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2120 -70 0 0 {name=l179 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2120 -100 0 0 {name=l180 sig_type=std_logic lab=gnd}
-T {base load: code 00 about 3.1 ns} 2190 -108 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M45 l=0.65u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 0 {name=l181 sig_type=std_logic lab=b1_c0}
-C {lab_pin.sym} 2080 0 0 1 {name=l182 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 2120 30 0 0 {name=l183 sig_type=std_logic lab=b1_c0}
-C {lab_pin.sym} 2120 0 0 0 {name=l184 sig_type=std_logic lab=gnd}
-T {code bit d0: about +0.9 ns} 2190 -8 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 70 0 0 {name=l185 sig_type=std_logic lab=b1_c0}
-C {lab_pin.sym} 2080 100 0 1 {name=l186 sig_type=std_logic lab=d0}
+T {switch for d1 load} 2190 -108 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M45 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 30 0 0 {name=l181 sig_type=std_logic lab=a1_c1}
+C {lab_pin.sym} 2080 0 0 1 {name=l182 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2120 -30 0 0 {name=l183 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2120 0 0 0 {name=l184 sig_type=std_logic lab=vin}
+T {parks the idle load at vin: no floating node} 2190 -8 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=M46 l=1u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 70 0 0 {name=l185 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2080 100 0 1 {name=l186 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 2120 130 0 0 {name=l187 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2120 100 0 0 {name=l188 sig_type=std_logic lab=gnd}
-T {switch for d0 load} 2190 92 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=M47 l=1.3u w=0.43u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 170 0 0 {name=l189 sig_type=std_logic lab=b1_c1}
+T {base load: code 00 about 3.1 ns} 2190 92 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=M47 l=0.65u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 170 0 0 {name=l189 sig_type=std_logic lab=b1_c0}
 C {lab_pin.sym} 2080 200 0 1 {name=l190 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 2120 230 0 0 {name=l191 sig_type=std_logic lab=b1_c1}
+C {lab_pin.sym} 2120 230 0 0 {name=l191 sig_type=std_logic lab=b1_c0}
 C {lab_pin.sym} 2120 200 0 0 {name=l192 sig_type=std_logic lab=gnd}
-T {code bit d1: about +1.8 ns} 2190 192 0 0 0 0.15 0.15 {}
+T {code bit d0: about +0.9 ns} 2190 192 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 270 0 0 {name=l193 sig_type=std_logic lab=b1_c1}
-C {lab_pin.sym} 2080 300 0 1 {name=l194 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2120 270 0 0 {name=l193 sig_type=std_logic lab=b1_c0}
+C {lab_pin.sym} 2080 300 0 1 {name=l194 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 2120 330 0 0 {name=l195 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2120 300 0 0 {name=l196 sig_type=std_logic lab=gnd}
-T {switch for d1 load} 2190 292 0 0 0 0.15 0.15 {}
+T {switch for d0 load} 2190 292 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=M49 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 430 0 0 {name=l197 sig_type=std_logic lab=b1_c0}
+C {lab_pin.sym} 2080 400 0 1 {name=l198 sig_type=std_logic lab=d0}
+C {lab_pin.sym} 2120 370 0 0 {name=l199 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2120 400 0 0 {name=l200 sig_type=std_logic lab=vin}
+T {parks the idle load at vin: no floating node} 2190 392 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 500 0 0 {name=M50 l=1.3u w=0.43u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 470 0 0 {name=l201 sig_type=std_logic lab=b1_c1}
+C {lab_pin.sym} 2080 500 0 1 {name=l202 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 2120 530 0 0 {name=l203 sig_type=std_logic lab=b1_c1}
+C {lab_pin.sym} 2120 500 0 0 {name=l204 sig_type=std_logic lab=gnd}
+T {code bit d1: about +1.8 ns} 2190 492 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 0 {name=l205 sig_type=std_logic lab=b1_c1}
+C {lab_pin.sym} 2080 600 0 1 {name=l206 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2120 630 0 0 {name=l207 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2120 600 0 0 {name=l208 sig_type=std_logic lab=gnd}
+T {switch for d1 load} 2190 592 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 700 0 0 {name=M52 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 730 0 0 {name=l209 sig_type=std_logic lab=b1_c1}
+C {lab_pin.sym} 2080 700 0 1 {name=l210 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2120 670 0 0 {name=l211 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2120 700 0 0 {name=l212 sig_type=std_logic lab=vin}
+T {parks the idle load at vin: no floating node} 2190 692 0 0 0 0.15 0.15 {}
+T {estimated wire loads
+------------------------------} 2480 -675 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 -600 0 0 {name=C3 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 -630 0 0 {name=l213 sig_type=std_logic lab=dirb}
+C {lab_pin.sym} 2520 -570 0 0 {name=l214 sig_type=std_logic lab=gnd}
+T {local route} 2610 -608 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 -500 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 -530 0 0 {name=l215 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2520 -470 0 0 {name=l216 sig_type=std_logic lab=gnd}
+T {local route} 2610 -508 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 -400 0 0 {name=C5 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 -430 0 0 {name=l217 sig_type=std_logic lab=pu1}
+C {lab_pin.sym} 2520 -370 0 0 {name=l218 sig_type=std_logic lab=gnd}
+T {local route} 2610 -408 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 -300 0 0 {name=C6 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 -330 0 0 {name=l219 sig_type=std_logic lab=pu2}
+C {lab_pin.sym} 2520 -270 0 0 {name=l220 sig_type=std_logic lab=gnd}
+T {local route} 2610 -308 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 -200 0 0 {name=C7 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 -230 0 0 {name=l221 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 2520 -170 0 0 {name=l222 sig_type=std_logic lab=gnd}
+T {local route} 2610 -208 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 -100 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 -130 0 0 {name=l223 sig_type=std_logic lab=pd1}
+C {lab_pin.sym} 2520 -70 0 0 {name=l224 sig_type=std_logic lab=gnd}
+T {local route} 2610 -108 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 0 0 0 {name=C9 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 -30 0 0 {name=l225 sig_type=std_logic lab=pd2}
+C {lab_pin.sym} 2520 30 0 0 {name=l226 sig_type=std_logic lab=gnd}
+T {local route} 2610 -8 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 100 0 0 {name=C10 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 70 0 0 {name=l227 sig_type=std_logic lab=pd3}
+C {lab_pin.sym} 2520 130 0 0 {name=l228 sig_type=std_logic lab=gnd}
+T {local route} 2610 92 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 200 0 0 {name=C11 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 170 0 0 {name=l229 sig_type=std_logic lab=kp1}
+C {lab_pin.sym} 2520 230 0 0 {name=l230 sig_type=std_logic lab=gnd}
+T {local route} 2610 192 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 300 0 0 {name=C12 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 270 0 0 {name=l231 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 2520 330 0 0 {name=l232 sig_type=std_logic lab=gnd}
+T {local route} 2610 292 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 400 0 0 {name=C13 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 370 0 0 {name=l233 sig_type=std_logic lab=kn1}
+C {lab_pin.sym} 2520 430 0 0 {name=l234 sig_type=std_logic lab=gnd}
+T {local route} 2610 392 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 500 0 0 {name=C14 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 470 0 0 {name=l235 sig_type=std_logic lab=np1}
+C {lab_pin.sym} 2520 530 0 0 {name=l236 sig_type=std_logic lab=gnd}
+T {local route} 2610 492 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 600 0 0 {name=C15 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 570 0 0 {name=l237 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 2520 630 0 0 {name=l238 sig_type=std_logic lab=gnd}
+T {local route} 2610 592 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 700 0 0 {name=C16 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 670 0 0 {name=l239 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 2520 730 0 0 {name=l240 sig_type=std_logic lab=gnd}
+T {local route} 2610 692 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 800 0 0 {name=C17 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 770 0 0 {name=l241 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 2520 830 0 0 {name=l242 sig_type=std_logic lab=gnd}
+T {local route} 2610 792 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 900 0 0 {name=C18 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 870 0 0 {name=l243 sig_type=std_logic lab=a3}
+C {lab_pin.sym} 2520 930 0 0 {name=l244 sig_type=std_logic lab=gnd}
+T {local route} 2610 892 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 1000 0 0 {name=C19 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 970 0 0 {name=l245 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 2520 1030 0 0 {name=l246 sig_type=std_logic lab=gnd}
+T {local route} 2610 992 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 1100 0 0 {name=C20 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 1070 0 0 {name=l247 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 2520 1130 0 0 {name=l248 sig_type=std_logic lab=gnd}
+T {local route} 2610 1092 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 1200 0 0 {name=C21 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 1170 0 0 {name=l249 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 2520 1230 0 0 {name=l250 sig_type=std_logic lab=gnd}
+T {local route} 2610 1192 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 1300 0 0 {name=C22 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 1270 0 0 {name=l251 sig_type=std_logic lab=a1_c0}
+C {lab_pin.sym} 2520 1330 0 0 {name=l252 sig_type=std_logic lab=gnd}
+T {local route} 2610 1292 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 1400 0 0 {name=C23 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 1370 0 0 {name=l253 sig_type=std_logic lab=a1_c0}
+C {lab_pin.sym} 2520 1430 0 0 {name=l254 sig_type=std_logic lab=gnd}
+T {local route} 2610 1392 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 1500 0 0 {name=C24 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 1470 0 0 {name=l255 sig_type=std_logic lab=a1_c1}
+C {lab_pin.sym} 2520 1530 0 0 {name=l256 sig_type=std_logic lab=gnd}
+T {local route} 2610 1492 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 1600 0 0 {name=C25 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 1570 0 0 {name=l257 sig_type=std_logic lab=a1_c1}
+C {lab_pin.sym} 2520 1630 0 0 {name=l258 sig_type=std_logic lab=gnd}
+T {local route} 2610 1592 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 1700 0 0 {name=C26 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 1670 0 0 {name=l259 sig_type=std_logic lab=b1_c0}
+C {lab_pin.sym} 2520 1730 0 0 {name=l260 sig_type=std_logic lab=gnd}
+T {local route} 2610 1692 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 1800 0 0 {name=C27 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 1770 0 0 {name=l261 sig_type=std_logic lab=b1_c0}
+C {lab_pin.sym} 2520 1830 0 0 {name=l262 sig_type=std_logic lab=gnd}
+T {local route} 2610 1792 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 1900 0 0 {name=C28 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 1870 0 0 {name=l263 sig_type=std_logic lab=b1_c1}
+C {lab_pin.sym} 2520 1930 0 0 {name=l264 sig_type=std_logic lab=gnd}
+T {local route} 2610 1892 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 2000 0 0 {name=C29 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2520 1970 0 0 {name=l265 sig_type=std_logic lab=b1_c1}
+C {lab_pin.sym} 2520 2030 0 0 {name=l266 sig_type=std_logic lab=gnd}
+T {local route} 2610 1992 0 0 0 0.15 0.15 {}

@@ -10,7 +10,7 @@ from logic_sheet import Sheet  # noqa: E402
 
 TARGET = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "controller.sch")
 
-P = dict(lockw=3.0, lockl=2.0, tmrl=28.0, tmrc=20.0)
+P = dict(lockw=2.4, lockl=2.0, tmrl=28.0, tmrc=20.0)
 for arg in sys.argv[1:]:
     k, v = arg.split("=")
     P[k] = float(v)
@@ -32,7 +32,7 @@ s.pmos("sense", "sense", "vin", 2.0, 0.5, why="diode: sense = vin - |vtp|")
 s.nmos("sense", "vin", "gnd", 0.15, 3.0, why="weak: sets the diode current")
 s.nmos("low", "sense", "gnd", 2.0, 0.5, why="trip: 0.64 V tt, 0.91 V ss -40 C")
 s.pmos("low", "gnd", "vin", 0.15, 4.0, why="weak load, keeps low asserted below trip")
-s.inv("low", "vok", 0.5, 0.3, why="minimum logic")
+s.schmitt("low", "vok", 0.5, 0.3, why="schmitt: the detector node moves with the ramp")
 
 s.sec("release timer")
 s.pmos("timer", "vok", "vin", 0.5, why="holds the timer reset below trip")
@@ -40,7 +40,7 @@ s.nmos("timer", "vok", "tsink", 0.5, why="starts the timer at trip")
 s.nmos("tsink", "vbn", "gnd", 1.0, P["tmrl"], why="starved: about 2 uA / 28, 2 us")
 s.pmos("expiry", "timer", "vin", 0.5, why="fires at vin - timer = |vtp|")
 s.nmos("expiry", "vin", "gnd", 0.15, 4.0, why="weak: holds expiry low")
-s.inv("expiry", "expiryb", 0.5, 0.3, why="minimum logic")
+s.schmitt("expiry", "expiryb", 0.5, 0.3, why="schmitt: expiry rises at the timer's pace")
 s.inv("expiryb", "timed", 0.5, 0.3, why="minimum logic")
 
 s.sec("first fall of up")
@@ -62,8 +62,8 @@ s.sec("lockout timer")
 s.pmos("hold", "enf", "vin", 0.5, why="fast rise of hold with en")
 s.nmos("hold", "enf", "lsink", 0.5, why="switch above the starved device")
 s.nmos("lsink", "vbn", "gnd", 1.0, 1.0, why="starved: 2 uA, mirrors the bias diode")
-s.nmos("gnd", "hold", "gnd", P["lockw"], P["lockl"], why="gate load: 20 ns at 2 uA")
-s.inv("hold", "holdb", 0.5, 0.3, why="minimum logic")
+s.nmos("gnd", "hold", "gnd", P["lockw"], P["lockl"], why="gate load: 22 ns at 2 uA with the schmitt")
+s.schmitt("hold", "holdb", 0.5, 0.3, why="schmitt: hold falls at 2 uA")
 s.nor2("holdb", "enq", "lock", 0.5, 0.3, why="lock = hold & !en")
 s.nand2("lock", "dirb", "upok", 0.5, 0.5, why="minimum logic")
 s.nand2("lock", "dir", "dnok", 0.5, 0.5, why="minimum logic")
@@ -89,17 +89,8 @@ s.cpara("en", "gnd", "20f", why="wire along the register")
 
 s.sec("timer capacitor")
 s.note("The timer cap is tied to vin to hold the timer node\nat vin while the supply ramps.")
+s.cmim("vin", "timer", P["tmrc"], P["tmrc"], why="%gx%g um: 2 us with tsink" % (P["tmrc"], P["tmrc"]), name="CT")
 
 ports = [("iopin", "vin"), ("iopin", "gnd"), ("ipin", "up"), ("ipin", "dn"), ("ipin", "vbn"),
          ("ipin", "first"), ("ipin", "last"), ("opin", "en"), ("opin", "dir"), ("opin", "clr")]
 s.write(TARGET, ports)
-
-# cmim between vin and timer
-txt = open(TARGET).read()
-x = (len(s.sections) - 1) * 420
-txt += ("C {sg13g2_pr/cap_cmim.sym} %d -460 0 0 {name=C9 model=cap_cmim w=%gu l=%gu m=1 spiceprefix=X}\n"
-        % (x, P["tmrc"], P["tmrc"]))
-txt += "C {lab_pin.sym} %d -490 0 0 {name=l9001 sig_type=std_logic lab=vin}\n" % x
-txt += "C {lab_pin.sym} %d -430 0 0 {name=l9002 sig_type=std_logic lab=timer}\n" % x
-txt += "T {%gx%g um: 2 us with tsink} %d -468 0 0 0 0.15 0.15 {}\n" % (P["tmrc"], P["tmrc"], x + 90)
-open(TARGET, "w").write(txt)

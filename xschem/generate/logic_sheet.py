@@ -35,6 +35,11 @@ class Sheet:
         self.count["C"] += 1
         self.sections[-1][1].append(("cap", "C%d" % self.count["C"], a, b, c, why))
 
+    def cmim(self, a, b, w, l, why="", name=None):
+        self.count["C"] += 1
+        name = name or "C%d" % self.count["C"]
+        self.sections[-1][1].append(("cmim", name, a, b, w, l, why))
+
     def note(self, text):
         self.sections[-1][1].append(("note", text))
 
@@ -42,6 +47,16 @@ class Sheet:
     def inv(self, a, y, wp, wn, why="", lp=0.13, ln=0.13):
         self.pmos(y, a, "vin", wp, lp, why=why)
         self.nmos(y, a, "gnd", wn, ln, why=why)
+
+    def schmitt(self, a, y, wp, wn, why=""):
+        # feedback devices lift the inner nodes, so the output snaps even on a slow input
+        px, nx = self.net(), self.net()
+        self.pmos(px, a, "vin", wp, why=why)
+        self.pmos(y, a, px, wp, why=why)
+        self.pmos(px, y, "gnd", wn, why="hysteresis feedback: minimum")
+        self.nmos(nx, a, "gnd", wn, why=why)
+        self.nmos(y, a, nx, wn, why=why)
+        self.nmos(nx, y, "vin", wn, why="hysteresis feedback: minimum")
 
     def nand2(self, a, b, y, wp, wn, why=""):
         x = self.net()
@@ -82,7 +97,25 @@ class Sheet:
         Sheet.netcount += 1
         return "x%d" % Sheet.netcount
 
+    def wire_loads(self, ports, load="0.5f"):
+        # every inner net gets a short route, because a node with junctions alone
+        # snapped so fast in ngspice that the time step collapsed (design notes, 3.4)
+        skip = {net for _, net in ports} | {"vin", "gnd"}
+        nets = []
+        for _, items in self.sections:
+            for item in items:
+                if item[0] == "cap":
+                    skip.add(item[2])
+                elif item[0] == "mos":
+                    nets += [net for net in item[3:6] if net not in nets]
+        inner = [net for net in nets if net not in skip]
+        if inner:
+            self.sec("estimated wire loads")
+            for net in inner:
+                self.cpara(net, "gnd", load, why="local route")
+
     def write(self, path, ports):
+        self.wire_loads(ports)
         out = [HEADER.rstrip("\n")]
         y0 = -600
         rule = "=" * 60
@@ -119,6 +152,17 @@ class Sheet:
                     _, name, a, b, c, why = it
                     out.append("C {sg13g2_pr/cap_cpara.sym} %d %d 0 0 {name=%s model=cparasitic C=%s spiceprefix=X}"
                                % (x, y, name, c))
+                    for net, dy in ((a, -30), (b, 30)):
+                        self.count["l"] += 1
+                        out.append("C {lab_pin.sym} %d %d 0 0 {name=l%d sig_type=std_logic lab=%s}"
+                                   % (x, y + dy, self.count["l"], net))
+                    if why:
+                        out.append("T {%s} %d %d 0 0 0 0.15 0.15 {}" % (why, x + 90, y - 8))
+                    y += 100
+                elif it[0] == "cmim":
+                    _, name, a, b, w, l, why = it
+                    out.append("C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%gu l=%gu m=1 "
+                               "spiceprefix=X}" % (x, y, name, w, l))
                     for net, dy in ((a, -30), (b, 30)):
                         self.count["l"] += 1
                         out.append("C {lab_pin.sym} %d %d 0 0 {name=l%d sig_type=std_logic lab=%s}"

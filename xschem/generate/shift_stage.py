@@ -67,8 +67,10 @@ for node in ("a1", "b1"):
     s.nmos("gnd", node, "gnd", P["capw"], P["capl"], why="base load: code 00 about 3.1 ns")
     s.nmos("%s_c0" % node, node, "%s_c0" % node, P["c0w"], P["c0l"], why="code bit d0: about +0.9 ns", b="gnd")
     s.nmos("%s_c0" % node, "d0", "gnd", 0.3, why="switch for d0 load")
+    s.pmos("%s_c0" % node, "d0", "vin", 0.15, 0.5, why="parks the idle load at vin: no floating node")
     s.nmos("%s_c1" % node, node, "%s_c1" % node, P["c1w"], P["c1l"], why="code bit d1: about +1.8 ns", b="gnd")
     s.nmos("%s_c1" % node, "d1", "gnd", 0.3, why="switch for d1 load")
+    s.pmos("%s_c1" % node, "d1", "vin", 0.15, 0.5, why="parks the idle load at vin: no floating node")
 
 ports = [("iopin", "vin"), ("iopin", "gnd"), ("ipin", "prev"), ("ipin", "next"), ("ipin", "en"),
          ("ipin", "dir"), ("ipin", "clr"), ("ipin", "d1"), ("ipin", "d0"), ("ipin", "vbn"),
