@@ -18,7 +18,7 @@ NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export PDK_ROOT
 
-.PHONY: all netlist sim corners mc model layout datasheet check-args test unit signoff pending clean
+.PHONY: all netlist sim corners crossings mc model layout layout-draw datasheet check-args test unit signoff pending clean
 
 all: netlist
 
@@ -32,7 +32,7 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist build/xschem-home/.xschem
 	HOME=$(CURDIR)/build/xschem-home PDK=$(PDK) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
-	    -o build/netlist -N $*.spice $<
+	    -o build/netlist -N $*.spice $< || { echo "xschem failed on $<"; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist $@ has a missing symbol"; rm -f $@; exit 1; }
 
@@ -65,8 +65,30 @@ corners: netlist
 mc: check-args netlist
 	signoff sim $(CONFIG) offset ota_offset edges --corner $(CORNER) $(AT) --samples 30
 
-model layout datasheet:
+# The crossings run outside CI and their results are recorded in doc/crossings.rst.
+CROSSINGS := ss_hot,ff_cold,ff_low,ss_passive_fast,ff_passive_slow
+
+crossings: netlist layout-draw
+	-signoff sim benches/crossings.toml ota_floor edges --corner $(CROSSINGS) \
+	    --at vref=0.6,0.9 --samples 2 -j $$(nproc) --out build/crossings/blocks
+	signoff sim benches/crossings.toml stage_delay register --corner $(CROSSINGS) -j $$(nproc) \
+	    --out build/crossings/logic
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 2
+
+# Drawn core: residue_ota and window from layout/core.tcl, then DRC, LVS,
+# extraction and the benches on the extracted cells
+layout: netlist layout-draw
+	klayout -zz -r layout/plot.py
+	signoff extract signoff/core.toml
+	signoff run signoff/core.toml -j $$(nproc)
+
+layout-draw:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null
+	@test -f build/layout/residue_ota.mag && test -f build/layout/window.mag \
+	  || { echo "layout/core.tcl wrote no cells"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -77,7 +99,7 @@ test: netlist unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout-draw
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config -j $$(nproc) || status=1; \
 	done; exit $$status

@@ -5,7 +5,6 @@
 .param vref  = 0.9
 .param ibias = 5u
 .param unit  = 2m
-.option method=gear reltol=1e-4
 
 * supply and reference
 vsup   vin 0 {vdd}
@@ -44,7 +43,8 @@ echo "unit_ma = $&unit_ma"
 alterparam unit = $&unit
 reset
 
-tran 5n 10u 0 5n
+* The comparators snap within about 1 ns, and with gear a snap inside a 5 ns step stopped once in 60 runs.
+tran 2n 10u 0 2n
 let half = 0.5 * v(vin)[0]
 meas tran dn_release when v(dn)=$&half fall=1
 meas tran up_assert  when v(up)=$&half rise=1

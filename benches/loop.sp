@@ -4,24 +4,32 @@
 
 .param vref=0.9
 .param iload=0
-.option method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------------
 * Supplies and reference
 * ----------------------------------------------------------------------------
-Vin      vin      0      {vdd}
-Vrefsrc  vrefsrc  0      {vref}
-Rref     vrefsrc  vref   1k
-Ibias    vin      ibias  5u
+Vin      vin      0          {vdd}
+Vrefsrc  vrefsrc  0          {vref}
+Rref     vrefsrc  vref       1k
+Ibias    vin      ibias      5u
+Ibiasw   vin      ibias_win  5u
 
 * ----------------------------------------------------------------------------
 * Regulator core
 * ----------------------------------------------------------------------------
 Xota   vin 0 vref vfb vout ibias vctrl residue_ota
 Xarray vin vout g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 pass_array
-Xcout  vout 0 cap_cmim w=81.6u l=81.6u m=10
-Xcmp   vctrl 0 cparasitic C=50f
+Xcout  vout 0 cap_cmim w=25.8u l=25.8u m=100
 Iload  vout 0 dc {iload}
+
+* window on vctrl, with its output and delay-bias loads
+Xwin    vin 0 vout vctrl ibias_win up dn vbn window
+Xupld   up  0 cparasitic C=10f
+Xdnld   dn  0 cparasitic C=10f
+Vstarve starve 0 {vdd/2}
+Xstarve starve vbn 0 0 sg13_lv_nmos w=20u l=1u ng=20
+Ediode  copy   0 vbn 0 1
+Xcopy   copy   vbn 0 0 sg13_lv_nmos w=1u l=1u
 
 * gate drive, all units off
 Vg0  vin g0  0
@@ -69,6 +77,7 @@ set pm_noload = 999
 set failures = 0
 set cases = 0
 set unit_indices = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set n_low = 0
 
 op
 let vin_now = v(vin)
@@ -79,74 +88,104 @@ foreach load_ua 0 500 1000 2000 5000 10000 15000
   let load_a = $load_ua*1e-6
   alter Iload dc = $&load_a
   set held = 0
+  set past = 0
+  set next_low = 16
 
+  * The residue falls as n rises and grows with load, so a count over the
+  * up edge at a lighter load, or any count after one under the dn edge,
+  * cannot be held. Skipping them saves most of the operating points.
   foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    foreach k $unit_indices
-      if $k < $n
-        alter vg$k dc = $vdd_on
-      else
-        alter vg$k dc = 0
+    if ($n >= $n_low) & ($past = 0)
+      foreach k $unit_indices
+        if $k < $n
+          alter vg$k dc = $vdd_on
+        else
+          alter vg$k dc = 0
+        end
       end
-    end
 
-    op
+      op
 
-    * A failed op falls back to a transient one, which leaves vfb apart
-    * from vout behind the loop-break inductor. Count it even outside the window.
-    let op_gap = abs(v(vfb) - v(vout))
-    if op_gap > 1e-3
-      let count = $failures + 1
-      set failures = "$&count"
-      echo "op failed at load $load_ua uA, n $n: vfb $&v(vfb) V, vout $&v(vout) V"
-    end
-
-    let units = i(Vres)/i(Vunit)
-    let error_mv = (v(vout) - v(vref))*1000
-    let vctrl_v = v(vctrl)
-    set units_now = "$&units"
-    set vctrl_now = "$&vctrl_v"
-    let in_window = (units >= 0.2) & (units <= 1.55)
-    if ($n = 0) & (units < 0.2)
-      let in_window = 1
-    end
-
-    if in_window
-      set held = 1
-      let count = $cases + 1
-      set cases = "$&count"
-      if abs(error_mv) > 20
+      * A failed op falls back to a transient one, which leaves vfb apart
+      * from vout behind the loop-break inductor. The retry walks the load up
+      * from zero at the same count, each op starting from the last, and a
+      * second miss counts even outside the window.
+      let op_gap = abs(v(vfb) - v(vout))
+      if op_gap > 1e-3
+        echo "op retried at load $load_ua uA, n $n"
+        foreach fraction 0 0.25 0.5 0.75 1
+          destroy all
+          let step_a = $load_ua*1e-6*$fraction
+          alter Iload dc = $&step_a
+          op
+        end
+        let op_gap = abs(v(vfb) - v(vout))
+      end
+      if op_gap > 1e-3
         let count = $failures + 1
         set failures = "$&count"
-        echo "op failed at load $load_ua uA, n $n: vout error $&error_mv mV"
+        echo "op failed at load $load_ua uA, n $n: vfb $&v(vfb) V, vout $&v(vout) V"
       end
 
-      ac dec 20 10 10g
-      let loop = -v(vout)/v(vfb)
-      let loop_db = db(loop)
-      let loop_deg = cph(loop)*180/pi
-      meas ac f_cross when loop_db=0 fall=1
-      meas ac ph_cross find loop_deg when loop_db=0 fall=1
-      let pm = 180 + ph_cross
-      let fc_mhz = f_cross/1e6
-      let dc_gain = loop_db[0]
-      echo case_{$load_ua}ua_n{$n}_units = $units_now
-      echo case_{$load_ua}ua_n{$n}_vctrl_v = $vctrl_now
-      echo case_{$load_ua}ua_n{$n}_gain_db = $&dc_gain
-      echo case_{$load_ua}ua_n{$n}_fc_mhz = $&fc_mhz
-      echo case_{$load_ua}ua_n{$n}_pm_deg = $&pm
-      if $load_ua = 0
-        if pm < $pm_noload
-          set pm_noload = "$&pm"
+      let units = i(Vres)/i(Vunit)
+      let error_mv = (v(vout) - v(vref))*1000
+      let vctrl_v = v(vctrl)
+      set units_now = "$&units"
+      set vctrl_now = "$&vctrl_v"
+
+      if ($&units <= 1.55) & ($next_low = 16)
+        set next_low = $n
+      end
+      if ($n > 0) & ($&units < 0.2)
+        set past = 1
+      end
+      let in_window = (units >= 0.2) & (units <= 1.55)
+      if ($n = 0) & (units < 0.2)
+        let in_window = 1
+      end
+
+      if in_window
+        set held = 1
+        let count = $cases + 1
+        set cases = "$&count"
+        if abs(error_mv) > 20
+          let count = $failures + 1
+          set failures = "$&count"
+          echo "op failed at load $load_ua uA, n $n: vout error $&error_mv mV"
         end
-      else
-        if pm < $pm_min
-          set pm_min = "$&pm"
-          set fc_at_min = "$&fc_mhz"
+
+        ac dec 20 10 10g
+        let loop = -v(vout)/v(vfb)
+        let loop_db = db(loop)
+        let loop_deg = cph(loop)*180/pi
+        meas ac f_cross when loop_db=0 fall=1
+        meas ac ph_cross find loop_deg when loop_db=0 fall=1
+        let pm = 180 + ph_cross
+        let fc_mhz = f_cross/1e6
+        let dc_gain = loop_db[0]
+        echo case_{$load_ua}ua_n{$n}_units = $units_now
+        echo case_{$load_ua}ua_n{$n}_vctrl_v = $vctrl_now
+        echo case_{$load_ua}ua_n{$n}_gain_db = $&dc_gain
+        echo case_{$load_ua}ua_n{$n}_fc_mhz = $&fc_mhz
+        echo case_{$load_ua}ua_n{$n}_pm_deg = $&pm
+        if $load_ua = 0
+          if pm < $pm_noload
+            set pm_noload = "$&pm"
+          end
+        else
+          if pm < $pm_min
+            set pm_min = "$&pm"
+            set fc_at_min = "$&fc_mhz"
+          end
         end
       end
+      destroy all
     end
-    destroy all
   end
+  if $next_low < $n_low
+    set next_low = $n_low
+  end
+  set n_low = $next_low
 
   if $held = 0
     let count = $failures + 1

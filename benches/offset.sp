@@ -6,7 +6,6 @@
 .param vlo=0.3
 .param vhi=0.6
 .param sweep=30m
-.option method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -20,10 +19,10 @@ Ibias    vin      ibias    5u
 * ----------------------------------------------------------------------------
 * vctrl ramps: up and back across vth_hi, then down and back across vth_lo
 * ----------------------------------------------------------------------------
-* 60 mV in 60 us (1 mV/us) keeps the delay error near 0.05 mV even at the
-* 50 ns that a comparator needs with a few mV of overdrive.
-Vramp  ramp  0  pwl(0 {vhi-sweep}  10u {vhi-sweep}  70u {vhi+sweep}  130u {vhi-sweep}
-+                   140u {vlo+sweep}  150u {vlo+sweep}  210u {vlo-sweep}  270u {vlo+sweep})
+* 60 mV in 1.2 us (50 mV/us). A 3 ns decision moves each trip point by about 0.15 mV, and the rising and
+* falling crossings cancel it in the offset.
+Vramp  ramp  0  pwl(0 {vhi-sweep}  0.5u {vhi-sweep}  1.7u {vhi+sweep}  2.9u {vhi-sweep}
++                   3.2u {vlo+sweep}  3.5u {vlo+sweep}  4.7u {vlo-sweep}  5.9u {vlo+sweep})
 Rramp  ramp  vctrl  1k
 
 * ----------------------------------------------------------------------------
@@ -74,13 +73,15 @@ op
 let edge_hi_units = i(vsres)/i(vsunit)
 set edge_hi_set = $&edge_hi_units
 
-tran 0.5u 270u 0 0.2u
+* Each decision snaps within about 1 ns. The step limit keeps a snap within a step or two, because with gear a
+* snap inside one long step stopped with a time step too small.
+tran 5n 5.9u 0 2n
 let half = v(vin)/2
 meas tran t_dn_rise when v(dn)=half rise=1
 meas tran t_dn_fall when v(dn)=half fall=1
 meas tran t_up_rise when v(up)=half rise=1
 meas tran t_up_fall when v(up)=half fall=1
-meas tran iin avg i(vin) from=2u to=9u
+meas tran iin avg i(vin) from=0.1u to=0.45u
 
 meas tran vc_dn_rise find v(vctrl) at=t_dn_rise
 meas tran vc_dn_fall find v(vctrl) at=t_dn_fall

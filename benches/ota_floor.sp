@@ -3,7 +3,6 @@
 * ============================================================================
 
 .param vref=0.9
-.option method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------------
 * Supplies and inputs

@@ -3,7 +3,6 @@
 * ============================================================================
 
 .param vref=0.9
-.option method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------------
 * Supplies and reference
@@ -18,7 +17,7 @@ Ibias    vin      ibias  5u
 * ----------------------------------------------------------------------------
 Xota   vin 0 vref vout vout ibias vctrl residue_ota
 Xarray vin vout g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 pass_array
-Xcout  vout 0 cap_cmim w=81.6u l=81.6u m=10
+Xcout  vout 0 cap_cmim w=25.8u l=25.8u m=100
 Xcmp   vctrl 0 cparasitic C=50f
 
 * All units are off and the residue alone carries 1.5 mA, which keeps it

@@ -73,9 +73,12 @@ let n = length(bad)
 let starts = bad[1,n-1] gt bad[0,n-2]
 let violations = mean(starts)*(n-1)
 
+* Event times are the first sample at which a condition holds, and 1 s where it never
+* holds, so a missing event gives a failing figure instead of a failed measure.
+let never = 1
+
 * release by the first fall of up
-let clrlow = v(clr) - half
-meas tran upfall_s when clrlow=0 fall=1 td=20n
+let upfall_s = vecmin(time + never*(1 - (v(clr) lt half)*(time gt 200n)))
 let upfall_ns = (upfall_s - 242n)*1e9
 
 * unit counts
@@ -87,17 +90,17 @@ meas tran units_freeze_end find units at=618n
 meas tran units_after_drain find units at=775n
 
 * stage delay while en stays high
-meas tran fill_a  when v(g4)=half  fall=1 td=370n
-meas tran fill_b  when v(g9)=half  fall=1 td=370n
-let stage_delay = (fill_b - fill_a)/5*1e9
-meas tran drain_a when v(g6)=half  rise=1 td=620n
-meas tran drain_b when v(g1)=half  rise=1 td=620n
-let drain_delay = (drain_b - drain_a)/5*1e9
+let fill_a  = vecmin(time + never*(1 - (v(g4) lt half)*(time gt 370n)))
+let fill_b  = vecmin(time + never*(1 - (v(g9) lt half)*(time gt 370n)))
+let stage_delay = (fill_b - fill_a)/5*1e9 + 1e9*((fill_a gt 0.5) + (fill_b gt 0.5))
+let drain_a = vecmin(time + never*(1 - (v(g6) gt half)*(time gt 620n)))
+let drain_b = vecmin(time + never*(1 - (v(g1) gt half)*(time gt 620n)))
+let drain_delay = (drain_b - drain_a)/5*1e9 + 1e9*((drain_a gt 0.5) + (drain_b gt 0.5))
 
 * lockout: dn is raised 3 ns after the up request ends
-meas tran step_end when v(en)=half  fall=1 td=409n
-meas tran dn_taken when v(dir)=half fall=1 td=409n
-let lockout = (dn_taken - step_end)*1e9
+let step_end = vecmin(time + never*(1 - (v(en) lt half)*(time gt 409n)))
+let dn_taken = vecmin(time + never*(1 - (v(dir) lt half)*(time gt 409n)))
+let lockout = (dn_taken - step_end)*1e9 + 1e9*((step_end gt 0.5) + (dn_taken gt 0.5))
 meas tran en_frozen max v(en) from=601n to=619n
 let freeze_moves = abs(units_freeze_end - units_freeze_start)
 
@@ -177,9 +180,9 @@ end
 * highest VIN read as low by the detector (0 where it never reads low above 0.3 V)
 let reads_low = (v(xctl.vok) lt half)*(v(vin) gt 0.3)
 let trip_vin = vecmax(v(vin)*reads_low)
-let clrlow = v(clr) - half
-meas tran release_s  when clrlow=0 fall=1 td=10n
-meas tran release_vin find v(vin) at=release_s
+let never = 1
+let release_s = vecmin(time + never*(1 - (v(clr) lt half)*(v(vin) gt 0.6)))
+let release_vin = vecmax(v(vin)*(time le release_s))
 let release_us = release_s*1e6
 
 echo "units_on_powerup = $&powerup"

@@ -6,7 +6,6 @@
 .param vlo=0.3
 .param vhi=0.6
 .param overdrive=30m
-.option method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and bias

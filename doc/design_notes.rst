@@ -116,6 +116,73 @@ transient one with vfb at -0.33 V against VOUT at 0.97 V, and the bench skipped 
 follow the sense copy's strength. The third cut converges in every case, and the bench now counts any case whose
 vfb and VOUT differ by more than 1 mV as a failed operating point.
 
+1.15 Start-up overshoot from a floating vctrl
+--------------------------------------------
+
+In the reg bench VOUT peaked at 0.891 V at tt, VREF 0.6 V (49 %), 1.059 V at tt, VREF 0.9 V (18 %) and 5.2 % at ff,
+VREF 0.6 V during the input ramp. The OTA's bias comes up near VIN of 0.85 V at tt, and until then nothing drives
+vctrl, which sits near half of VIN, so the residue charged VOUT toward VIN before the OTA could act. A small PMOS
+(MHD) now holds vctrl at vin until the NMOS cascode bias vbnc is up, sensed by MHS against a load from the bias
+floor and a static inverter. The overshoot is 0.01 % at tt and at most 3.8 % at ff (reg, schematic).
+
+1.16 Hold released too early
+----------------------------
+
+A first hold took its release from a PMOS mirror of vbp against one twentieth of the bench current, so it let go
+at half the bias floor while vbnc was still charging its 0.5 pF bypass. VOUT still peaked at 0.754 V at tt, VREF
+0.6 V. The hold now senses vbnc itself.
+
+1.17 Droop at ff set by the top cascode's headroom
+--------------------------------------------------
+
+At no load at ff, 125 C the output branch carries about 2 uA, MKO sits in triode with its source at 0.10 V and
+vbnc2 is 0.20 V. A falling VOUT could raise the current of MKT through the 1.6 pF Ahuja capacitor only to about
+35 uA before nkt reached ground, so vctrl fell at about 40 V/us and the residue woke up 12 ns late. The Ahuja
+capacitor CC is now 5.4 pF and returns to nkt, the source of MKT. Droop at ff, VREF 0.9 V fell from 127.5 to
+102.8 mV (reg, schematic).
+
+1.18 Droop trials that were dropped
+-----------------------------------
+
+Each trial below was run on a droop testbench at ff, VREF 0.9 V with the units held off, and on the loop bench.
+The table gives the first dip and the reason each was dropped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Droop (mV)
+     - Reason
+   * - CC at 1.6 pF on nkt
+     - 121.4
+     - not enough
+   * - CC and CCP split 2.6 and 0.6 pF, CC on nco
+     - 123.9
+     - not enough
+   * - The same split with CC on nkt
+     - 116.7
+     - not enough
+   * - vbnc2 raised by a wider MPR
+     - 106
+     - VOUT 7.4 mV high at no load at ff, 41.8 degrees at tt, VREF 0.6 V
+   * - Folding sources at four times the adaptive current
+     - 97.7
+     - VOUT 9 mV low at no load, residue floor 2.23 units at ss
+   * - Bias floor doubled
+     - 100.8
+     - about 10 uA more quiescent current
+   * - CC at 7.35 pF
+     - 101.6
+     - crossover down to 8 to 10 MHz for 2 mV
+
+1.19 Loop bench too slow with the window as load
+------------------------------------------------
+
+With the window cell on vctrl, every operating point at ss needed gmin stepping, and the 119 points of the sweep ran
+past the bench's time limit. The bench now skips unit counts that cannot hold the load and retries a failed point
+once by stepping the load up from zero at the same count. Without the shunt resistance on every node (rshunt) 13
+points still failed at ss, VREF 0.6 V. The window alone needs gmin stepping there, and the shunt was kept.
+
 2 Window
 ========
 
@@ -195,6 +262,40 @@ The second-stage output rested at ground and climbed about 0.45 V to the inverte
 clamp from the second stage's tail holds it one gate voltage below the tail. With its drain on vin the clamp drew
 8 uA, so it draws from the tail instead.
 
+2.12 Hysteresis injected into the preamp
+---------------------------------------
+
+Hysteresis current injected at the preamp outputs made every offset run at tt stop with a time step too small at a
+decision (for example at 242.9 us at VREF 0.6 V). The hysteresis is now a 0.2 uA source steered into the second
+stage's output while the comparator is asserted, or into its mirror node while it is released. It gives 2.4 to
+3.4 mV at 5 mV/us, about 0.01 to 0.025 unit at the up edge and under 0.011 unit at the dn edge.
+
+2.13 A snap inside one long time step
+-------------------------------------
+
+The offset bench ramped vctrl at 1 mV/us with a 0.2 us step limit, and 2 of 6 runs stopped at a hysteretic
+decision. With a 20 ns limit 3 of 90 stopped. The ramp is now 50 mV/us with a 2 ns limit, and 90 of 90 runs finish
+in about 15 s each. The edges bench moved from a 5 ns to a 2 ns limit for the same reason.
+
+2.14 Servo trials that rang
+---------------------------
+
+A 1 uA servo tail made the lower-threshold servo ring at about 5 MHz (vth_lo from 0.160 to 0.182 V at ss, VREF
+0.6 V). Servo pairs and followers of 4 um by 4 um cut the lower threshold's sigma from 5.0 to 2.6 mV but added
+poles near 2 to 10 MHz at 0.25 uA, and vth_lo swung from 0.135 to 0.207 V. Both were reverted. Only the follower
+sinks were lengthened (1 um by 13 um), which gives 4.7 mV. A follower smaller than its partner moved the edge
+from 1.468 to 1.617 units, so the three followers stay equal.
+
+2.15 Up edge out of its band
+----------------------------
+
+The up edge spreads from 1.412 to 1.668 units over 60 mismatch samples against its band of 1.5 to 1.6 (edges, tt,
+ss and ff at VREF 0.6 and 0.9 V). DC sweeps on the corner models show why. Stacked replicas of any depth, width
+or count drift 0.09 to 0.16 unit between VOUT 0.6 and 0.9 V and across corners. Single short replicas track the
+residue device within 0.03 unit, but only at widths of 0.3 to 1 um, where the unit replica alone draws 46 to
+173 uA at tt. Doubling the stacks and sinks left the lower threshold's sigma at 5.0 mV, because most of it comes
+from the two servo amplifiers. The row needs another threshold generator and stays pending.
+
 3 Shift register and controller
 ===============================
 
@@ -231,6 +332,42 @@ tighter gmin and abstol in the register bench cleared it. The root cause was not
 A single 5 us run of the register bench with a 1 ns maximum step took 5 to 9 minutes. It is split into a short
 request run at a 2 ns maximum step and a power-up run at a coarser step. A run at reltol 1e-3 shortened the stage
 delay by 7 %, so the request run keeps 1e-4.
+
+3.6 Register stops traced to nodes without capacitance
+------------------------------------------------------
+
+With the solver knobs removed, the register bench stopped with a time step too small on vbn at ss (508 ns) and at
+tt (431 ns), each time where the lockout timer's hold node crossed the threshold of the gate that reads it. The
+waveforms saved up to the stop showed the inner nodes of the Schmitt trigger and of the NAND stacks swinging
+fastest, two of them pushed 0.17 V below ground by gate coupling, with nothing on them but the devices' own
+junctions. Neither trapezoidal integration, a second-order limit, cshunt nor a tenfold vbn capacitor moved the stop
+by more than a nanosecond. A copy of the netlists with 0.5 fF on every inner net of the controller and the shift
+stage ran through. Every inner net of the logic leaves now carries an estimated 0.5 fF route, which a drawn net of
+a few micrometres has anyway. With these three changes the register bench runs through at tt, ss and ff. The stop
+was not explained in full, because a resistor in place of the bench's bias current source, trapezoidal
+integration or 5 fF on one node each also let the same run finish.
+
+3.7 Slow inputs into plain inverters
+------------------------------------
+
+The supply detector, the release timer and the lockout timer each ramp slowly into an inverter. The lockout's hold
+node falls at 2 uA, and the first register stop at ss fell where it crawled through the inverter's threshold.
+These three inverters are now Schmitt triggers, so each decision snaps. The lockout grew from 21.4 to 27.2 ns at tt
+and 29.1 ns at ss with the same gate load, so that load was cut from 3 um to 2.4 um of width.
+
+3.8 Idle code loads floating
+----------------------------
+
+The delay cells' code capacitors are MOS gates whose channel is switched to ground by the code bit. With the bit
+at 0 the channel node floated. A minimum PMOS now parks it at vin while the bit is 0, so the idle load is a
+depleted gate and no node floats.
+
+3.9 Register sequence at ff
+---------------------------
+
+At ff the register bench's first steady up request filled all 16 units before its dn request, so the lockout
+figure read -31.8 ns. The first steady request is now 40 ns long, which stops at 11 to 12 units at every corner, and
+the dn request that follows is 47 ns long so that the lockout after it ends before the second steady request.
 
 4 Whole regulator
 =================
@@ -277,3 +414,58 @@ check also starts after the 200 ns supply ramp, because at VIN near 0.6 V on tha
 read low. Power-up with the specification's 2 us ramp is judged by the powerup bench.
 At ff the first steady up still fills all 16 units before the dn request (stage delay 4.76 ns), so the lockout
 figure there reads -31.8 ns. The sequence needs a shorter first request at the fast corner.
+
+4.5 Stops at the load steps with a realistic supply
+---------------------------------------------------
+
+The regulator benches now share one stimulus with the supply fed through 0.2 Ohm and 1 nF of decoupling. With a
+1 nH feed in addition, five of six reg runs stopped with a time step too small between 6.02 and 6.09 us, at the
+first unit handover after the 0 to 15 mA step, and ngspice named the node between the resistor and the inductor.
+Without the inductor the same runs passed that point, so the feed is resistive. Stops remain at the 15 to 5 mA
+release at ss and ff, VREF 0.6 V (9.05 and 9.03 us), and their waveforms show the next item.
+
+4.6 Two units removed per request at the load release
+-----------------------------------------------------
+
+At ss, VREF 0.6 V the 15 to 5 mA release raised VOUT by 48 mV, and the controller removed two units 7 ns apart,
+because dn still stood when the next stage delay ran out while the OTA was still slewing vctrl back into the
+window. VOUT then fell to 34 mV under VREF and the loop rang until the run stopped at 9.05 us (reg, schematic with
+the extracted core). The step bench covers the forward direction only, so no row caught it before.
+
+5 Drawn core
+============
+
+5.1 Metal1 spacing on narrow single fingers
+-------------------------------------------
+
+The first window cut had 16 errors of rule M1.b in the kit's KLayout deck, because the device generator's gate
+strap runs over the contact metal only 0.145 to 0.17 um away on fingers of 0.15 and 0.22 um. Single fingers are now
+generated without the strap and reach a strap 0.3 um above through a short piece of Metal1.
+
+5.2 MIM top plate left open
+---------------------------
+
+LVS of the window found 129 nets against 128, with the top plate of one cap_cmim alone on its net. Its slot had
+been widened, and the TopMetal1 tab landed 13 um from the plate. A TopMetal1 strap now runs from the plate's centre
+to the tab, and a Metal5 strap runs along the bottom plate's edge.
+
+5.3 TopMetal1 notch between capacitors
+--------------------------------------
+
+One TM1.b error appeared between a tab and its plate. The strap now runs flush with the plate's TopMetal1 edge, and
+capacitors sit 4 um apart, so neighbouring tabs stay 1.64 um apart.
+
+5.4 Capacitor size clamped by the generator
+-------------------------------------------
+
+Magic's cap_cmim generator limits width and length to 30 um and goes on with a warning. The script passes a
+75 um limit, which rule MIM.g allows, so the 60 um Ahuja capacitor is drawn at its size.
+
+5.5 Wiring capacitance of the first cut
+---------------------------------------
+
+Tracks of 0.3 um on a 0.6 um pitch gave 1102 fF of wiring in the OTA and 931 fF in the window, and the phase
+margin at tt, VREF 0.6 V fell from 48.1 degrees on the schematic to 45.3 degrees extracted (earlier OTA cut). Tracks
+of 0.2 um on a 0.8 um pitch and the comparator pairs side by side gave 955 and 712 fF and 46.2 degrees. The final
+cells carry 1034 and 829 fF.
+

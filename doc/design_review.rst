@@ -6,7 +6,8 @@ lovtrak design review
 ========
 
 The architecture was reviewed by reading and hand calculation against the specification before any circuit was
-drawn, and a second reading of the plan raised two more cases. Each case below was worked through at its worst
+drawn, and a second reading of the plan raised two more cases. The waveforms of the first whole-regulator sign-off
+runs were then read at ss and ff, which raised the cases W1 to W5. Each case below was worked through at its worst
 corner. The table gives the failing case, its severity, the fix that the design now carries, and the bench or row
 that covers it. A row named here is a row of the sign-off configuration or of the locked limits.
 
@@ -109,3 +110,36 @@ that covers it. A row named here is a row of the sign-off configuration or of th
      - The window exports ``vbn``, a 2 uA NMOS gate bias, and the controller and every shift stage take it as a
        port
      - register (stage delay per corner), step
+   * - W1
+     - Simulator stops at ss and ff fell where a slow input crossed a high-gain stage: vth_lo creeping across a
+       parked vctrl in reg at ss, VREF 0.6 V, and the lockout node crawling through an inverter in the register
+       bench at ss
+     - serious
+     - Schmitt triggers on the detector, the release timer and the lockout, hysteresis in both comparators, an
+       estimated route on every inner logic net, the idle code loads parked at vin, and one simulator setting
+       for every bench. Stops after the load steps remain (design notes 3.6, 4.5)
+     - register at every corner, reg, step
+   * - W2
+     - VOUT overshot by 49 % at tt, VREF 0.6 V during the input ramp, because the residue turned fully on before
+       the OTA's bias was up
+     - serious
+     - A start-up hold keeps vctrl at vin until the NMOS cascode bias is up
+     - ``startup_overshoot`` (at most 5 % at every corner and VREF)
+   * - W3
+     - Droop at ff, VREF 0.9 V was 126.9 mV, because vctrl rested 0.17 V under VIN at no load and the OTA woke the
+       residue at about 40 V/us
+     - serious
+     - The Ahuja capacitor into the top cascode's source is 5.4 pF
+     - ``droop`` at every corner, droop printed at both VREF
+   * - W4
+     - The up edge spread from 1.41 to 1.76 units over 60 samples against 1.5 to 1.6, and the lockout read
+       -31.8 ns at ff because the register bench filled before its dn request
+     - serious
+     - The register bench's first request stops short of full at every corner. The up edge needs another
+       threshold generator and stays pending
+     - ``edge_up``, ``lockout``
+   * - W5
+     - The loop bench loaded vctrl with 50 fF and built its own output capacitor
+     - moderate
+     - vctrl is loaded by the window cell and the output by the top level's 100 pF of cap_cmim
+     - ``phase_margin``, ``pm_noload``

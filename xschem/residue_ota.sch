@@ -196,10 +196,10 @@ C {lab_pin.sym} 1420 -1080 0 0 {name=l118 lab=vin}
 C {lab_pin.sym} 1380 -1050 0 0 {name=l119 lab=vctrl}
 C {lab_pin.sym} 1420 -1050 0 0 {name=l120 lab=vin}
 T {residue: three pass units} 1450 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -900 0 0 {name=CC model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -900 0 0 {name=CC model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -930 0 0 {name=l121 lab=vout}
-C {lab_pin.sym} 1400 -870 0 0 {name=l122 lab=nco}
-T {Ahuja into MKO source: 1.6 pF, no limit on falling edges} 1430 -910 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 -870 0 0 {name=l122 lab=nkt}
+T {Ahuja into MKT source: 5.4 pF, wakes the residue from no load, MKO sits in triode at ff} 1430 -910 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 -900 0 0 {name=CCP model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -930 0 0 {name=l123 lab=vout}
 C {lab_pin.sym} 1900 -870 0 0 {name=l124 lab=fold_out}
@@ -216,20 +216,34 @@ C {sg13g2_pr/cap_cmim.sym} 1400 -600 0 0 {name=CBP model=cap_cmim w=18u l=18u m=
 C {lab_pin.sym} 1400 -630 0 0 {name=l129 lab=vin}
 C {lab_pin.sym} 1400 -570 0 0 {name=l130 lab=vbpc}
 T {0.5 pF: cascode gate bypass} 1430 -610 0 0 0.2 0.2 {}
-T {wire loads} 1400 -450 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -350 0 0 {name=CWC model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 -380 0 0 {name=l131 lab=vctrl}
-C {lab_pin.sym} 1400 -320 0 0 {name=l132 lab=gnd}
-T {vctrl: residue, sense and comparators} 1430 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -250 0 0 {name=CWO model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1400 -280 0 0 {name=l133 lab=vout}
-C {lab_pin.sym} 1400 -220 0 0 {name=l134 lab=gnd}
-T {vout: sink and Cc strap} 1430 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -150 0 0 {name=CWF model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 -180 0 0 {name=l135 lab=fold_out}
-C {lab_pin.sym} 1400 -120 0 0 {name=l136 lab=gnd}
-T {fold_out: source to cascode and CCP} 1430 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -50 0 0 {name=CWA model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1400 -80 0 0 {name=l137 lab=nadapt}
-C {lab_pin.sym} 1400 -20 0 0 {name=l138 lab=gnd}
-T {nadapt: sense drain back to bias} 1430 -60 0 0 0.2 0.2 {}
+T {start-up hold} 2400 -1150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -1050 0 0 {name=MHS l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -1080 0 0 {name=l131 lab=biased_n}
+C {lab_pin.sym} 2420 -1020 0 0 {name=l132 lab=gnd}
+C {lab_pin.sym} 2380 -1050 0 0 {name=l133 lab=vbnc}
+C {lab_pin.sym} 2420 -1050 0 0 {name=l134 lab=gnd}
+T {vbnc sense: Ia/2, four times the load once vbnc is up} 2450 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -900 0 0 {name=MHL l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -870 0 0 {name=l135 lab=biased_n}
+C {lab_pin.sym} 2420 -930 0 0 {name=l136 lab=vin}
+C {lab_pin.sym} 2380 -900 0 0 {name=l137 lab=pfloor}
+C {lab_pin.sym} 2420 -900 0 0 {name=l138 lab=vin}
+T {load: floor/8, up well before vbnc} 2450 -910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -750 0 0 {name=MHP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -720 0 0 {name=l139 lab=release}
+C {lab_pin.sym} 2420 -780 0 0 {name=l140 lab=vin}
+C {lab_pin.sym} 2380 -750 0 0 {name=l141 lab=biased_n}
+C {lab_pin.sym} 2420 -750 0 0 {name=l142 lab=vin}
+T {inverter: minimum size, static} 2450 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -600 0 0 {name=MHN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -630 0 0 {name=l143 lab=release}
+C {lab_pin.sym} 2420 -570 0 0 {name=l144 lab=gnd}
+C {lab_pin.sym} 2380 -600 0 0 {name=l145 lab=biased_n}
+C {lab_pin.sym} 2420 -600 0 0 {name=l146 lab=gnd}
+T {inverter: minimum size, static} 2450 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -450 0 0 {name=MHD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -420 0 0 {name=l147 lab=vctrl}
+C {lab_pin.sym} 2420 -480 0 0 {name=l148 lab=vin}
+C {lab_pin.sym} 2380 -450 0 0 {name=l149 lab=release}
+C {lab_pin.sym} 2420 -450 0 0 {name=l150 lab=vin}
+T {hold: minimum size, only has to beat the unbiased OTA} 2450 -460 0 0 0.2 0.2 {}

@@ -39,11 +39,16 @@ SIZE = {
     "nkt": ("32u",   "1u",    8),
     "nm":  ("32u",   "4u",    8),
     "res": ("60u",   "0.13u", 12),
+    "hs":  ("1u",    "2u",    1),
+    "hl":  ("0.5u",  "2u",    1),
+    "hip": ("0.5u",  "0.5u",  1),
+    "hin": ("0.5u",  "0.5u",  1),
+    "hd":  ("0.5u",  "0.5u",  1),
 }
 
 # key       W        L
 CAP = {
-    "cc":  ("33u",   "33u"),
+    "cc":  ("60u",   "60u"),
     "ccp": ("33u",   "33u"),
     "ca":  ("36u",   "36u"),
     "cbn": ("18u",   "18u"),
@@ -163,21 +168,28 @@ mos("nmos", "MNO", 700, 450, "nco", "mirror", "gnd", "gnd", "nm", "mirror: match
 
 text("residue and compensation", 1400, -1150, 0.3)
 mos("pmos", "MR", 1400, -1050, "vout", "vctrl", "vin", "vin", "res", "residue: three pass units")
-cmim("CC", 1400, -900, "vout", "nco", "cc", "Ahuja into MKO source: 1.6 pF, no limit on falling edges")
+cmim("CC", 1400, -900, "vout", "nkt", "cc",
+     "Ahuja into MKT source: 5.4 pF, wakes the residue from no load, MKO sits in triode at ff")
 cmim("CCP", 1900, -900, "vout", "fold_out", "ccp", "Ahuja into MCO source: 1.6 pF, no limit on rising edges")
 cmim("CA", 1400, -800, "nadapt", "gnd", "ca", "2 pF: adaptive bias settles below crossover")
 cmim("CBN", 1400, -700, "vbnc", "gnd", "cbn", "0.5 pF: cascode gate bypass")
 cmim("CBP", 1400, -600, "vin", "vbpc", "cbp", "0.5 pF: cascode gate bypass")
 
 # ----------------------------------------------------------------------------
-# Wire loads
+# Start-up hold
 # ----------------------------------------------------------------------------
 
-text("wire loads", 1400, -450, 0.3)
-cap("cap_cpara", "CWC", 1400, -350, "vctrl", "gnd", "model=cparasitic C=5f", "vctrl: residue, sense and comparators")
-cap("cap_cpara", "CWO", 1400, -250, "vout", "gnd", "model=cparasitic C=3f", "vout: sink and Cc strap")
-cap("cap_cpara", "CWF", 1400, -150, "fold_out", "gnd", "model=cparasitic C=2f", "fold_out: source to cascode and CCP")
-cap("cap_cpara", "CWA", 1400, -50, "nadapt", "gnd", "model=cparasitic C=3f", "nadapt: sense drain back to bias")
+# The hold keeps the residue off during the input ramp until the NMOS cascode
+# bias is up, because a residue turned on by a floating vctrl charges VOUT to
+# VIN before the OTA can take control.
+text("start-up hold", 2400, -1150, 0.3)
+mos("nmos", "MHS", 2400, -1050, "biased_n", "vbnc", "gnd", "gnd", "hs",
+    "vbnc sense: Ia/2, four times the load once vbnc is up")
+mos("pmos", "MHL", 2400, -900, "biased_n", "pfloor", "vin", "vin", "hl", "load: floor/8, up well before vbnc")
+mos("pmos", "MHP", 2400, -750, "release", "biased_n", "vin", "vin", "hip", "inverter: minimum size, static")
+mos("nmos", "MHN", 2400, -600, "release", "biased_n", "gnd", "gnd", "hin", "inverter: minimum size, static")
+mos("pmos", "MHD", 2400, -450, "vctrl", "release", "vin", "vin", "hd",
+    "hold: minimum size, only has to beat the unbiased OTA")
 
 # ----------------------------------------------------------------------------
 # Output

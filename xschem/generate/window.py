@@ -11,6 +11,9 @@ params = dict(
     tail1_w="16u", tail1_ng=4, in1_w="12u", in1_l="0.5u", in1_ng=4, load_w="0.22u", load_l="3.2u",
     tail2_w="12u", tail2_ng=3, in2_w="2u", in2_l="0.5u", mirror_w="0.5u", mirror_l="2u",
     inv1_pw="0.15u", inv1_pl="0.3u", inv1_nw="0.5u", inv2_pw="1u", inv2_nw="0.5u",
+    hyst_w="0.4u", hyst_l="4u", switch_w="0.3u", switch_l="0.13u", low_miller="8u",
+    shift_w="2u", shift_l="2u", shift_sink_w="1u", shift_sink_l="13u", servo_w="2u", servo_l="2u",
+    unit_load_w="0.5u", unit_load_l="8u", low_load_w="1u", low_load_l="2u",
 )
 HERE = os.path.dirname(os.path.abspath(__file__))
 OUTPUT = os.path.join(HERE, "..", "window.sch") if os.path.basename(HERE) == "generate" else os.path.join(HERE, "window.sch")
@@ -63,10 +66,7 @@ def mos(kind, x, y, d, g, s, b, w, l, ng=1, note=None):
 def cap(symbol, x, y, top, bottom, note=None, **values):
     count["C"] += 1
     name = f"C{count['C']}"
-    if symbol == "cap_cpara":
-        body = f"name={name} model=cparasitic C={values['C']} spiceprefix=X"
-    else:
-        body = f"name={name} model=cap_cmim w={values['w']} l={values['l']} m=1 spiceprefix=X"
+    body = f"name={name} model=cap_cmim w={values['w']} l={values['l']} m=1 spiceprefix=X"
     lines.append(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{{body}}}")
     label(x, y - 30, top, 1)
     label(x, y + 30, bottom, 1)
@@ -97,8 +97,7 @@ mos("nmos", 160, -700, "vbp", "ibias", "gnd", "gnd", "2u", "4u", ng=2, note="2 o
 mos("pmos", 320, -700, "vbp", "vbp", "vin", "vin", "4u", "4u", note="vbp diode: 2 uA, long for low CLM")
 mos("pmos", 480, -700, "vbn", "vbp", "vin", "vin", "4u", "4u", note="2 uA into the vbn diode")
 mos("nmos", 640, -700, "vbn", "vbn", "gnd", "gnd", "1u", "1u", note="delay-cell reference: 1u/1u at 2 uA")
-cap("cap_cmim", 800, -700, "vbn", "gnd", w="12u", l="12u", note="kickback from 20 starved gates")
-cap("cap_cpara", 900, -700, "vbn", "gnd", C="5f", note="vbn route")
+cap("cap_cmim", 800, -700, "vbn", "gnd", w="20u", l="20u", note="kickback from 20 starved gates")
 
 # unit replica
 section(0, -500, "Unit replica and drain servo")
@@ -106,16 +105,16 @@ stack(0, -300, "vin", "unit_drain", "gnd", "unit_stack", params["unit_w"],
       "0.4u x 32 in series: low current, area for matching")
 mos("nmos", 1200, -300, "unit_drain", "sink_gate", "gnd", "gnd", params["sink_unit_w"], params["sink_l"],
     note="unit sink: long, strong inversion for matching")
-mos("nmos", 1400, -300, "vin", "unit_drain", "unit_shift", "gnd", "2u", "2u",
-    note="level shift so the pair can reach the sink gate")
-mos("nmos", 1400, -140, "unit_shift", "ibias", "gnd", "gnd", "0.3u", "4u", note="0.3 uA")
-mos("pmos", 1560, -450, "unit_tail", "vbp", "vin", "vin", "1u", "4u", note="tail 0.5 uA")
-mos("pmos", 1560, -300, "unit_mirror", "unit_shift", "unit_tail", "vin", "2u", "2u", note="servo pair: 4 um2 each")
-mos("pmos", 1720, -300, "sink_gate", "vout_shift", "unit_tail", "vin", "2u", "2u")
-mos("nmos", 1560, -140, "unit_mirror", "unit_mirror", "gnd", "gnd", "0.5u", "8u",
+mos("nmos", 1400, -300, "vin", "unit_drain", "unit_shift", "gnd", params["shift_w"], params["shift_l"],
+    note="level shift so the pair can reach the sink gate: 4 um2, larger gates made the servos ring")
+mos("nmos", 1400, -140, "unit_shift", "ibias", "gnd", "gnd", params["shift_sink_w"], params["shift_sink_l"], note="0.3 uA, 13 um2 for matching")
+mos("pmos", 1560, -450, "unit_tail", "vbp", "vin", "vin", "1u", "4u",
+    note="tail 0.5 uA: at 1 uA the lower servo rang at 5 MHz at ss")
+mos("pmos", 1560, -300, "unit_mirror", "unit_shift", "unit_tail", "vin", params["servo_w"], params["servo_l"], note="servo pair: 4 um2 each, larger gates made the servo ring at ss")
+mos("pmos", 1720, -300, "sink_gate", "vout_shift", "unit_tail", "vin", params["servo_w"], params["servo_l"])
+mos("nmos", 1560, -140, "unit_mirror", "unit_mirror", "gnd", "gnd", params["unit_load_w"], params["unit_load_l"],
     note="servo load: Vgs near the sink gate, so no systematic offset")
-mos("nmos", 1720, -140, "sink_gate", "unit_mirror", "gnd", "gnd", "0.5u", "8u")
-cap("cap_cpara", 1900, -300, "vout", "gnd", C="3f", note="vout sense route")
+mos("nmos", 1720, -140, "sink_gate", "unit_mirror", "gnd", "gnd", params["unit_load_w"], params["unit_load_l"])
 cap("cap_cmim", 2040, -300, "sink_gate", "unit_drain", w="20u", l="20u",
     note="Miller across the unit sink: ends a 6 MHz limit cycle at ss")
 
@@ -125,17 +124,19 @@ stack(0, 700, "vin", "low_drain", "vth_lo", "low_stack", params["low_w"],
       "residue replica: 3x the unit replica width")
 mos("nmos", 1200, 700, "low_drain", "sink_gate", "gnd", "gnd", params["sink_low_w"], params["sink_l"],
     note="1.34x unit sink: edge near 1.55 units")
-mos("nmos", 1400, 700, "vin", "vout", "vout_shift", "gnd", "2u", "2u", note="level shift so a PMOS pair can drive vth_lo low")
-mos("nmos", 1400, 860, "vout_shift", "ibias", "gnd", "gnd", "0.3u", "4u", note="0.3 uA")
-mos("nmos", 1560, 700, "vin", "low_drain", "low_shift", "gnd", "2u", "2u")
-mos("nmos", 1560, 860, "low_shift", "ibias", "gnd", "gnd", "0.3u", "4u")
-mos("pmos", 1720, 550, "low_tail", "vbp", "vin", "vin", "1u", "4u", note="tail 0.5 uA")
-mos("pmos", 1720, 700, "low_mirror", "low_shift", "low_tail", "vin", "2u", "2u", note="servo pair: 4 um2 each")
-mos("pmos", 1880, 700, "vth_lo", "vout_shift", "low_tail", "vin", "2u", "2u")
-mos("nmos", 1720, 860, "low_mirror", "low_mirror", "gnd", "gnd", "1u", "2u", note="servo load")
-mos("nmos", 1880, 860, "vth_lo", "low_mirror", "gnd", "gnd", "1u", "2u")
-cap("cap_cmim", 2040, 700, "vth_lo", "low_drain", w="8u", l="8u", note="Miller across the replica: about 100 fF")
-cap("cap_cpara", 2140, 700, "vth_lo", "gnd", C="3f", note="threshold route")
+mos("nmos", 1400, 700, "vin", "vout", "vout_shift", "gnd", params["shift_w"], params["shift_l"], note="level shift so a PMOS pair can drive vth_lo low")
+mos("nmos", 1400, 860, "vout_shift", "ibias", "gnd", "gnd", params["shift_sink_w"], params["shift_sink_l"], note="0.3 uA, 13 um2 for matching")
+mos("nmos", 1560, 700, "vin", "low_drain", "low_shift", "gnd", params["shift_w"], params["shift_l"],
+    note="small gate: low_drain carries the servo's second pole")
+mos("nmos", 1560, 860, "low_shift", "ibias", "gnd", "gnd", params["shift_sink_w"], params["shift_sink_l"])
+mos("pmos", 1720, 550, "low_tail", "vbp", "vin", "vin", "1u", "4u",
+    note="tail 0.5 uA: at 1 uA it rang at 5 MHz at ss")
+mos("pmos", 1720, 700, "low_mirror", "low_shift", "low_tail", "vin", params["servo_w"], params["servo_l"], note="servo pair: 4 um2 each, larger gates made the servo ring at ss")
+mos("pmos", 1880, 700, "vth_lo", "vout_shift", "low_tail", "vin", params["servo_w"], params["servo_l"])
+mos("nmos", 1720, 860, "low_mirror", "low_mirror", "gnd", "gnd", params["low_load_w"], params["low_load_l"], note="servo load")
+mos("nmos", 1880, 860, "vth_lo", "low_mirror", "gnd", "gnd", params["low_load_w"], params["low_load_l"])
+cap("cap_cmim", 2040, 700, "vth_lo", "low_drain", w=params["low_miller"], l=params["low_miller"],
+    note="Miller across the replica: about 100 fF")
 cap("cap_cmim", 2240, 700, "vth_lo", "gnd", w="20u", l="20u", note="absorbs comparator kickback: 0.6 pF")
 
 # upper threshold
@@ -144,7 +145,6 @@ stack(0, 1800, "vin", "vth_hi", "vth_hi", "high_stack", params["high_w"],
       "6x unit replica width, diode: saturated at 0.2 unit")
 mos("nmos", 1200, 1800, "vth_hi", "sink_gate", "gnd", "gnd", params["sink_high_w"], params["sink_high_l"],
     note="0.34x unit sink: edge near 0.2 unit")
-cap("cap_cpara", 1400, 1800, "vth_hi", "gnd", C="3f", note="threshold route")
 cap("cap_cmim", 1500, 1800, "vth_hi", "gnd", w="20u", l="20u", note="absorbs comparator kickback: 0.6 pF")
 
 
@@ -175,12 +175,20 @@ def comparator(x, y, reference, output, prefix, asserting_low):
     mos("nmos", x + 720, y + 300, buffer, second, "gnd", "gnd", p["inv1_nw"], "0.13u")
     mos("pmos", x + 880, y + 150, output, buffer, "vin", "vin", p["inv2_pw"], "0.13u", note="drives 10 fF")
     mos("nmos", x + 880, y + 300, output, buffer, "gnd", "gnd", p["inv2_nw"], "0.13u")
-    cap("cap_cpara", x + 1060, y + 150, output, "gnd", C="3f", note="output route")
 
+    # hysteresis
+    # A small current is steered into the second-stage side that the decision favours. The loop gain of this
+    # feedback makes a slow input cross in one fast edge, and the hysteresis is about 2.5 to 3.5 mV.
+    hysteresis = f"{prefix}_hyst"
+    mos("pmos", x + 1200, y, hysteresis, "vbp", "vin", "vin", p["hyst_w"], p["hyst_l"],
+        note="hysteresis source: about 0.2 uA")
+    mos("pmos", x + 1200, y + 150, second, buffer, hysteresis, "vin", p["switch_w"], p["switch_l"],
+        note="on while asserted: holds the decision")
+    mos("pmos", x + 1360, y + 150, mirror, output, hysteresis, "vin", p["switch_w"], p["switch_l"],
+        note="on while released")
 
 section(0, 2700, "Comparators")
 comparator(0, 2900, "vth_hi", "dn", "dn", "a")
 comparator(0, 3500, "vth_lo", "up", "up", "b")
-cap("cap_cpara", 1200, 3200, "vctrl", "gnd", C="5f", note="vctrl route to both comparators")
 
 open(OUTPUT, "w").write("\n".join(lines) + "\n")

@@ -1,0 +1,101 @@
+=================
+lovtrak crossings
+=================
+
+1 Runs
+======
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges, with the drawn
+core extracted and the rest as schematics. The corners are defined in ``benches/crossings.toml`` and the runs are
+made by ``make crossings``. The figures below come from the run of 2026-12-21 on the working tree of the commit that
+first carries this file. ota_floor and edges ran two mismatch samples at each corner and VREF, and the register
+benches ran once per corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VIN (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ss_hot
+     - ss
+     - 1.08
+     - 125
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32
+     - -40
+     - bcs
+   * - ff_low
+     - ff
+     - 1.08
+     - 125
+     - bcs
+   * - ss_passive_fast
+     - ss
+     - 1.08
+     - -40
+     - bcs
+   * - ff_passive_slow
+     - ff
+     - 1.32
+     - 125
+     - wcs
+
+2 Results
+=========
+
+The table gives each crossing's figures against the rows that hold them at the three sign-off corners. Edges are
+the range over the two samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Residue floor, 0.6 / 0.9 V (units, row 2.3 at ss)
+     - dn edge, 0.6 / 0.9 V (units, row 0.15 to 0.3)
+     - up edge, 0.6 / 0.9 V (units, row 1.5 to 1.6)
+     - Stage delay (ns, row 6)
+     - Lockout (ns, row 15 to 30)
+   * - ss_hot
+     - 2.240 / 2.457
+     - 0.243 to 0.259 / 0.188 to 0.208
+     - 1.555 to 1.560 / 1.471 to 1.504
+     - stop at 430 ns
+     - stop at 430 ns
+   * - ff_cold
+     - 2.674 / 2.757
+     - 0.270 to 0.275 / 0.242 to 0.248
+     - 1.651 to 1.652 / 1.557 to 1.568
+     - stop at 697 ns
+     - stop at 697 ns
+   * - ff_low
+     - 2.273 / 2.351
+     - 0.239 to 0.252 / 0.183 to 0.200
+     - 1.538 to 1.552 / 1.522 to 1.564
+     - 4.35
+     - 18.96
+   * - ss_passive_fast
+     - 2.530 / 2.693
+     - 0.259 to 0.271 / 0.207 to 0.224
+     - 1.573 to 1.575 / 1.457 to 1.484
+     - 5.87
+     - 24.13
+   * - ff_passive_slow
+     - 2.394 / 2.528
+     - 0.259 to 0.268 / 0.228 to 0.239
+     - 1.610 to 1.611 / 1.509 to 1.520
+     - 4.85
+     - 21.83
+
+3 Misses
+========
+
+The residue floor falls under 2.3 units at ss_hot (2.240 at VREF 0.6 V) and ff_low (2.273 at VREF 0.6 V), because
+the unit grows faster than the residue's reach when hot at the lowest input. The up edge leaves its band at five of
+the ten crossing points, which is the miss that the edge_up row already shows at the sign-off corners. The register
+bench stopped in ngspice with a time step too small at ss_hot and ff_cold, at the lockout decision, as described in
+the design notes (3.6). Each miss stands in signoff/pending under the crossings key.
