@@ -432,6 +432,45 @@ because dn still stood when the next stage delay ran out while the OTA was still
 window. VOUT then fell to 34 mV under VREF and the loop rang until the run stopped at 9.05 us (reg, schematic with
 the extracted core). The step bench covers the forward direction only, so no row caught it before.
 
+4.7 Simulator settings tried against the stops
+----------------------------------------------
+
+Each trial below ran reg and step at tt, ss and ff with both VREF on the same netlists (extracted core), with one
+setting changed for every bench. None finished every run, so the setting stays at gear, reltol 1e-4 and a 1e10 Ohm
+shunt on every node, which the window's operating points at ss need (1.19).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - reg runs stopped
+     - Note
+   * - gear, reltol 1e-4, shunt, 0.2 Ohm and 1 nH feed
+     - 5 of 6, at 6.02 to 6.09 us
+     - the first unit handover after the 0 to 15 mA step
+   * - the same with a resistive feed
+     - 4 of 6
+     - tt, VREF 0.9 V at 13.05 us, ss and ff at VREF 0.6 V near 9.04 us
+   * - KLU
+     - 6 of 6, at 6.36 to 6.94 us
+     -
+   * - chgtol 1e-13
+     - 6 of 6
+     - it had let one tt run finish
+   * - abstol 1e-10
+     - tt and ff at VREF 0.6 V near 6.07 us
+     - stopped early, the rest not read
+   * - first-order gear (maxord 1)
+     - none stopped in 20 minutes, none finished
+     - about four times slower than the bench's time limit allows
+   * - pre-drivers five times weaker (1 ns gate edges)
+     - ss and ff, 3 of 6 by 6.75 us
+     - dropped
+
+Every stop fell at a decision of a comparator, a Schmitt trigger or a unit handover, and ngspice named the supply
+or the delay bias, the nodes that carry the most device terminals. The cause is not found, and the rows that these
+runs judge stand in the pending list.
+
 5 Drawn core
 ============
 

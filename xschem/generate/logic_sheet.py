@@ -148,21 +148,15 @@ class Sheet:
                     if why:
                         out.append("T {%s} %d %d 0 0 0 0.15 0.15 {}" % (why, x + 90, y - 8))
                     y += 100
-                elif it[0] == "cap":
-                    _, name, a, b, c, why = it
-                    out.append("C {sg13g2_pr/cap_cpara.sym} %d %d 0 0 {name=%s model=cparasitic C=%s spiceprefix=X}"
-                               % (x, y, name, c))
-                    for net, dy in ((a, -30), (b, 30)):
-                        self.count["l"] += 1
-                        out.append("C {lab_pin.sym} %d %d 0 0 {name=l%d sig_type=std_logic lab=%s}"
-                                   % (x, y + dy, self.count["l"], net))
-                    if why:
-                        out.append("T {%s} %d %d 0 0 0 0.15 0.15 {}" % (why, x + 90, y - 8))
-                    y += 100
-                elif it[0] == "cmim":
-                    _, name, a, b, w, l, why = it
-                    out.append("C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%gu l=%gu m=1 "
-                               "spiceprefix=X}" % (x, y, name, w, l))
+                elif it[0] in ("cap", "cmim"):
+                    if it[0] == "cap":
+                        _, name, a, b, c, why = it
+                        symbol, body = "cap_cpara", "model=cparasitic C=%s" % c
+                    else:
+                        _, name, a, b, w, l, why = it
+                        symbol, body = "cap_cmim", "model=cap_cmim w=%gu l=%gu m=1" % (w, l)
+                    out.append("C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s %s spiceprefix=X}"
+                               % (symbol, x, y, name, body))
                     for net, dy in ((a, -30), (b, 30)):
                         self.count["l"] += 1
                         out.append("C {lab_pin.sym} %d %d 0 0 {name=l%d sig_type=std_logic lab=%s}"

@@ -32,46 +32,43 @@ that is not met, and every part that is not built, is listed in `signoff/pending
 
 ## 2 Results
 
-Every figure comes from the schematic (transistor-level ngspice with estimated wire loads, no layout). Corners
-are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C), each at VREF 0.6 and 0.9 V.
+The figures come from `.ci/run` in a fresh clone of commit 3029208 with an empty HOME (2026-12-21). Later commits
+changed documents, the pending list and a schematic-writer refactor that writes byte-identical schematics. Corners
+are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C). "Extracted" marks a figure simulated on the
+extraction of the drawn core, with the pass array, register and controller as schematics. "stop" marks a run in
+which ngspice stopped with a time step too small before the figure was taken (design notes 4.5 to 4.7).
 
-The figures come from `signoff run signoff/lovtrak.toml` as `.ci/run` ran it in a fresh clone of commit 112a840.
-The circuits and benches have not changed since, and later commits changed only the pending list and documents.
-The run of `.ci/run` on commit 26c4822 gave the same figures and ended SIGNOFF OPEN in 1316 s. "stop" marks a run in which ngspice stopped with a time step too small before the figure
-was taken. Every such run, and every missed row, stands in `signoff/pending`.
+The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 
-| Row (bench) | Limit | tt 0.6 V | tt 0.9 V | ss 0.6 V | ss 0.9 V | ff 0.6 V | ff 0.9 V |
-|---|---|---|---|---|---|---|---|
-| VOUT error, worst plateau (reg) | 2 % | 0.54 | 0.059 | stop | stop | stop | 0.25 |
-| Droop, 0 to 15 mA (reg) | 120 mV | | 79.1 | | stop | | 126.9 |
-| Ripple at 5 mA (reg) | 10 mV | 0.0003 | 0.0004 | stop | stop | stop | 0.0009 |
-| Switchings at 5 mA (reg) | 0 | 0 | 0 | stop | stop | stop | 0 |
-| Start-up (reg) | 10 us | 4.42 | 2.98 | stop | stop | stop | 2.11 |
-| No-load error (reg) | 1 % | 0.011 | 0.014 | stop | stop | stop | 0.20 |
-| Quiescent current (reg) | 160 uA | 97.5 | 97.2 | | | | |
-| Phase margin, 0.5 to 15 mA (loop) | 45 deg | 48.1 | 63.3 | 53.9 | 69.5 | 65.5 | 58.5 |
-| Phase margin at no load (loop) | 45 deg | 64.6 | 63.0 | 68.7 | 65.7 | 52.3 | 46.0 |
-| Crossover at the least margin (loop) | printed | 24.6 MHz | 21.2 MHz | 19.1 MHz | 14.0 MHz | 24.0 MHz | 25.1 MHz |
-| Residue at the vctrl floor (ota_floor) | 2.3 units | | | 2.53 | 2.69 | | |
-| Units moved by a half-unit step (step) | 1 | 1 | 1 | stop | 1 | 1 | stop |
-| Units taken back after it (step) | 0 | 0 | 0 | stop | 0 | 0 | stop |
+| Row (bench) | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| DRC errors, residue_ota / window | 0 | 0 / 0 | | | layout |
+| LVS | match | match / match | | | layout |
+| Area, residue_ota / window | printed | 25766 / 15538 um2 | | | layout |
+| Phase margin, 0.5 to 15 mA, VREF 0.6 / 0.9 V (loop) | 45 deg | 61.3 / 73.4 | 60.6 / 64.0 | 78.0 / 74.0 | extracted |
+| Comparator offset sigma, upper edge (offset, 30 samples) | 5 mV | 2.33 | 2.18 | 2.47 | extracted |
+| Comparator offset sigma, lower edge (offset, 30 samples) | 5 mV | 2.28 | 2.18 | 2.45 | extracted |
+| Fault fault_pair_swap | caught | caught by LVS of residue_ota | | | layout |
+| Fault fault_cmp_length (cmp_hi_offset) | caught | 5.28 to 5.95 mV at the three corners | | | extracted |
 
-The rows under mismatch and the block rows are below, from the same run.
+The regulator is judged by `signoff/lovtrak.toml` on the extracted core.
 
-| Row (bench) | Limit | tt | ss | ff |
+| Row (bench) | Limit | tt 0.6 / 0.9 V | ss 0.6 / 0.9 V | ff 0.6 / 0.9 V |
 |---|---|---|---|---|
-| Comparator offset sigma, upper edge (offset, 30 samples) | 5 mV | 2.01 | 1.86 | 2.12 |
-| Comparator offset sigma, lower edge (offset, 30 samples) | 5 mV | 2.12 | 1.98 | 2.43 |
-| OTA offset, mean +/- 3 sigma at VREF 0.6 V (ota_offset, 30 samples) | 6 mV | -2.66 to 2.55 | -2.64 to 2.35 | -5.06 to 0.66 |
-| dn edge, both VREF (edges, 10 samples each) | 0.15 to 0.3 units | 0.208 to 0.284 | 0.188 to 0.280 | 0.214 to 0.287 |
-| up edge, all corners and VREF (edges, 60 samples) | 1.5 to 1.6 units | 1.411 to 1.759, 33 outside | | |
-| Units on during a 2 us ramp (powerup, 10 samples) | 0 | 0 | 0 | 0 |
-| Stage delay at code 10 (register) | 6 ns | 4.86 | stop | 4.76 |
-| Lockout (register) | 15 to 30 ns | 21.4 | stop | -31.8 (bench) |
-| Quiescent current, stretch (reg) | 100 uA | 97.5 | | |
-| Droop, stretch (reg) | 80 mV | 79.1 at 0.9 V | | |
+| VOUT error, droop, ripple, start-up, overshoot, quiescent current (reg) | | stop 6.31 / 6.27 us | stop 6.75 / 6.20 us | no figure / stop 6.38 us |
+| Phase margin, 0.5 to 15 mA (loop) | 45 deg | 61.3 / 73.4 | 60.6 / 64.0 | 78.0 / 74.0 |
+| Phase margin at no load (loop) | 45 deg | 80.7 / 76.9 | 83.7 / 80.2 | 69.0 / 65.2 |
+| Crossover at the least margin (loop) | printed | 12.5 / 9.3 MHz | 8.4 / 6.1 MHz | 12.7 / 13.2 MHz |
+| Units moved by a half-unit step (step) | 1 | not read | stop 4.05 us / 4 moved, 4 taken back | 0 / 0 |
+| Units on during a 2 us ramp (powerup, 10 samples a corner) | 0 | 0 | 0 | 0 |
+| Stage delay at code 10 (register) | 6 ns | 4.95 | 5.92 | 4.83 |
+| Lockout (register) | 15 to 30 ns | 20.2 | 24.2 | 21.8 |
+| Residue at the vctrl floor (ota_floor) | 2.3 units | | 2.53 / 2.69 | |
+| dn edge / up edge, all corners and VREF (edges, 60 samples) | 0.15 to 0.3 / 1.5 to 1.6 units | 0.194 to 0.272 / 1.420 to 1.661, 30 outside | | |
 
-The slow power-up ramp (powerup_slow, ss) stopped in ngspice at 22.09 us, and the model rows have no bench yet.
+The schematic runs made while the blocks were changed give the figures that the stopped reg runs could not
+print. Start-up overshoot was at most 3.8 % (ff, VREF 0.6 V) and droop at VREF 0.9 V was 80.4 mV at tt, 92.9 mV at
+ss and 102.8 mV at ff, read from waveforms up to a stop where one came later (design notes 1.15 and 1.17).
 
 ## 3 Use
 
