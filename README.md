@@ -51,7 +51,10 @@ The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 | Fault fault_pair_swap | caught | caught by LVS of residue_ota | | | layout |
 | Fault fault_cmp_length (cmp_hi_offset) | caught | 5.28 to 5.95 mV at the three corners | | | extracted |
 
-The regulator is judged by `signoff/lovtrak.toml` on the extracted core.
+The regulator is judged by `signoff/lovtrak.toml` on the extracted core. That run did not end clean. Its reg runs
+stopped in ngspice, so regulates_tt and iq, which the schematic regulator met before, gave no value and fail, and
+the other rows that those runs judge stand in `signoff/pending`. The whole `.ci/run` took about 60 minutes on 8
+cores, against a target of 30.
 
 | Row (bench) | Limit | tt 0.6 / 0.9 V | ss 0.6 / 0.9 V | ff 0.6 / 0.9 V |
 |---|---|---|---|---|
@@ -59,7 +62,7 @@ The regulator is judged by `signoff/lovtrak.toml` on the extracted core.
 | Phase margin, 0.5 to 15 mA (loop) | 45 deg | 61.3 / 73.4 | 60.6 / 64.0 | 78.0 / 74.0 |
 | Phase margin at no load (loop) | 45 deg | 80.7 / 76.9 | 83.7 / 80.2 | 69.0 / 65.2 |
 | Crossover at the least margin (loop) | printed | 12.5 / 9.3 MHz | 8.4 / 6.1 MHz | 12.7 / 13.2 MHz |
-| Units moved by a half-unit step (step) | 1 | not read | stop 4.05 us / 4 moved, 4 taken back | 0 / 0 |
+| Units moved by a half-unit step (step) | 1 | past the 10-minute limit | stop 4.05 us / 4 moved, 4 taken back | 0 / 0 |
 | Units on during a 2 us ramp (powerup, 10 samples a corner) | 0 | 0 | 0 | 0 |
 | Stage delay at code 10 (register) | 6 ns | 4.95 | 5.92 | 4.83 |
 | Lockout (register) | 15 to 30 ns | 20.2 | 24.2 | 21.8 |
