@@ -53,8 +53,9 @@ The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 
 The regulator is judged by `signoff/lovtrak.toml` on the extracted core. That run did not end clean. Its reg runs
 stopped in ngspice, so regulates_tt and iq, which the schematic regulator met before, gave no value and fail, and
-the other rows that those runs judge stand in `signoff/pending`. The whole `.ci/run` took about 60 minutes on 8
-cores, against a target of 30.
+the other rows that those runs judge stand in `signoff/pending`. The planted fault fault_clear holds the register at 0 units at
+every corner, but the register run at ss stops under it, so it is not counted as caught. The whole `.ci/run` took
+3458 s on 8 cores, against a target of 30 minutes, and exited with status 2.
 
 | Row (bench) | Limit | tt 0.6 / 0.9 V | ss 0.6 / 0.9 V | ff 0.6 / 0.9 V |
 |---|---|---|---|---|
