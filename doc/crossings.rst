@@ -7,8 +7,8 @@ lovtrak crossings
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's ranges, with the drawn
 core extracted and the rest as schematics. The corners are defined in ``benches/crossings.toml`` and the runs are
-made by ``make crossings``. The figures below come from the run of 2026-12-21 on the working tree of the commit that
-first carries this file. ota_floor and edges ran two mismatch samples at each corner and VREF, and the register
+made by ``make crossings``. The figures below come from the run of 2026-12-21 on the working tree just before
+commit 3029208, whose circuits and benches it used. ota_floor and edges ran two mismatch samples at each corner and VREF, and the register
 benches ran once per corner.
 
 .. list-table::

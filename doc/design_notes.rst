@@ -459,7 +459,7 @@ shunt on every node, which the window's operating points at ss need (1.19).
      - it had let one tt run finish
    * - abstol 1e-10
      - tt and ff at VREF 0.6 V near 6.07 us
-     - stopped early, the rest not read
+     - the other runs were ended before they finished
    * - first-order gear (maxord 1)
      - none stopped in 20 minutes, none finished
      - about four times slower than the bench's time limit allows
