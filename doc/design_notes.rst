@@ -471,6 +471,32 @@ Every stop fell at a decision of a comparator, a Schmitt trigger or a unit hando
 or the delay bias, the nodes that carry the most device terminals. The cause is not found, and the rows that these
 runs judge stand in the pending list.
 
+4.8 Comparators slowed by the drawn wiring: the switched loop oscillated
+-----------------------------------------------------------------------
+
+The reg stops of 4.5 to 4.7 were the end of an oscillation, not a simulator fault. Waveforms of reg at tt, VREF
+0.6 V (every node saved from 5.9 us) show that after the 0 to 15 mA step up stood for 14 ns after the first unit
+switched, so en stayed high and the register added three more units at the stage delay (4.7 ns each). VOUT rose to
+0.85 V, dn then removed units in the same way, and VOUT swung between 0.32 and 0.85 V with a period near 80 ns
+until the run stopped at 6.31 us. The loop latency, from a unit switching to en falling, was 13.6 ns: 2.8 ns for
+vctrl to cross the lower threshold, 9 ns in the comparator and 1.3 ns in the controller, against the stage delay of
+4.95 ns that it must undercut (architecture, Budgets).
+
+The comparator delay for a 30 mV overdrive step (window_delay bench) was 2.4 to 3.2 ns on the schematic and 8.6 to
+14.0 ns on the extracted window. The drawn wiring put 20 to 37 fF on the second-stage output and the inverter
+node, with 4.7 fF of coupling between them, which the inverter's gain multiplies, and the second stage ran on 6 uA
+with a 0.15 um PMOS in the inverter. The up comparator's NMOS lay in the middle of the lower row while its PMOS lay
+at the right end of the upper row.
+
+Fix: the up comparator's NMOS moved under its PMOS at the right end of the lower row (second-stage node 37 to
+20 fF), the preamp tail doubled to 16 uA with loads of twice the width (same gain), the second-stage tail tripled
+to 18 uA with a mirror of three times the width, and the inverter after the second stage given a 0.5 um PMOS and
+a 1 um NMOS. The extracted delay is now 4.6 to 7.0 ns over tt, ss and ff and both VREF. reg at tt then ran
+through at both VREF with no switching on the plateaus (figures in the README), and the quiescent current rose
+from 97.5 to 138 uA at tt (limit 160 uA). The latency is still longer than the stage delay, so a fast step still
+adds units in bursts; at ss, VREF 0.6 V the run settled at 6 units and then stopped in ngspice at 6.27 us with
+vctrl 0.162 V, just under the lower threshold, where a slow input meets the comparator (3.6).
+
 5 Drawn core
 ============
 

@@ -7,9 +7,10 @@ lovtrak design review
 
 The architecture was reviewed by reading and hand calculation against the specification before any circuit was
 drawn, and a second reading of the plan raised two more cases. The waveforms of the first whole-regulator sign-off
-runs were then read at ss and ff, which raised the cases W1 to W5. Each case below was worked through at its worst
-corner. The table gives the failing case, its severity, the fix that the design now carries, and the bench or row
-that covers it. A row named here is a row of the sign-off configuration or of the locked limits.
+runs were then read at ss and ff, which raised the cases W1 to W5, and the waveforms of every node of reg at tt,
+VREF 0.6 V on the extracted core raised W6. Each case below was worked through at its worst corner. The table
+gives the failing case, its severity, the fix that the design now carries, and the bench or row that covers it. A
+row named here is a row of the sign-off configuration or of the locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -143,3 +144,13 @@ that covers it. A row named here is a row of the sign-off configuration or of th
      - moderate
      - vctrl is loaded by the window cell and the output by the top level's 100 pF of cap_cmim
      - ``phase_margin``, ``pm_noload``
+   * - W6
+     - The reg stops after the 0 to 15 mA step were the end of an oscillation of the switched loop: on the
+       extracted window the comparators took 8.6 to 14.0 ns (2.4 to 3.2 ns on the schematic), so up stood for
+       14 ns after a unit switched, en stayed high and the register added units at each stage delay; VOUT swung
+       from 0.32 to 0.85 V at tt, VREF 0.6 V
+     - fatal
+     - The up comparator's NMOS lie under its PMOS, the preamp runs at 16 uA and the second stage at 18 uA with a
+       stronger inverter: 4.6 to 7.0 ns extracted, and reg at tt settles at both VREF. The loop latency still
+       exceeds the stage delay at ss and ff, where reg stays pending (design notes 4.8)
+     - ``regulates_tt``, ``iq``, ``vout_error``, ``limit_cycle_15ma``, ``ripple_15ma``

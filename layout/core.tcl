@@ -131,37 +131,37 @@ set window_devices {
   {M88  p  2.4   0.13  1   vth_hi      vth_hi      vin         "upper replica stack" 32 high_stack}
   {M120 n  1.36  40    1   vth_hi      sink_gate   gnd         "upper replica sink"}
   {C9   c  20    20    1   vth_hi      gnd         -           "kickback hold, 0.6 pF"}
-  {M121 p  16    4     4   dn_tail     vbp         vin         "preamp tail, 8 uA"}
+  {M121 p  32    4     8   dn_tail     vbp         vin         "preamp tail, 16 uA"}
   {M122 p  12    0.5   4   dn_a        vctrl       dn_tail     "preamp pair"}
   {M123 p  12    0.5   4   dn_b        vth_hi      dn_tail     "preamp pair"}
-  {M124 n  0.22  3.2   1   dn_a        vin         gnd         "triode load, gain about 2"}
-  {M125 n  0.22  3.2   1   dn_b        vin         gnd         "triode load"}
-  {M126 p  12    4     3   dn_tail2    vbp         vin         "second-stage tail"}
+  {M124 n  0.44  3.2   1   dn_a        vin         gnd         "triode load, gain about 2"}
+  {M125 n  0.44  3.2   1   dn_b        vin         gnd         "triode load"}
+  {M126 p  36    4     9   dn_tail2    vbp         vin         "second-stage tail, 18 uA"}
   {M127 p  2     0.5   1   dn_mirror   dn_b        dn_tail2    "second-stage pair"}
   {M128 p  2     0.5   1   dn_stage2   dn_a        dn_tail2    "second-stage pair"}
-  {M129 n  0.5   2     1   dn_mirror   dn_mirror   gnd         "second-stage mirror"}
-  {M130 n  0.5   2     1   dn_stage2   dn_mirror   gnd         "second-stage mirror"}
+  {M129 n  1.5   2     1   dn_mirror   dn_mirror   gnd         "second-stage mirror"}
+  {M130 n  1.5   2     1   dn_stage2   dn_mirror   gnd         "second-stage mirror"}
   {M131 n  0.5   0.13  1   dn_tail2    dn_tail2    dn_stage2   "clamp from the tail"}
-  {M132 p  0.15  0.3   1   dn_inv      dn_stage2   vin         "skewed inverter, weak PMOS"}
-  {M133 n  0.5   0.13  1   dn_inv      dn_stage2   gnd         "skewed inverter, strong NMOS"}
+  {M132 p  0.5   0.13  1   dn_inv      dn_stage2   vin         "inverter, trip near the mirror voltage"}
+  {M133 n  1     0.13  1   dn_inv      dn_stage2   gnd         "inverter"}
   {M134 p  1     0.13  1   dn          dn_inv      vin         "output inverter"}
   {M135 n  0.5   0.13  1   dn          dn_inv      gnd         "output inverter"}
   {M136 p  0.4   4     1   dn_hyst     vbp         vin         "hysteresis source, 0.2 uA"}
   {M137 p  0.3   0.13  1   dn_stage2   dn_inv      dn_hyst     "hysteresis switch, on while asserted"}
   {M138 p  0.3   0.13  1   dn_mirror   dn          dn_hyst     "hysteresis switch, on while released"}
-  {M139 p  16    4     4   up_tail     vbp         vin         "preamp tail, 8 uA"}
+  {M139 p  32    4     8   up_tail     vbp         vin         "preamp tail, 16 uA"}
   {M140 p  12    0.5   4   up_a        vctrl       up_tail     "preamp pair"}
   {M141 p  12    0.5   4   up_b        vth_lo      up_tail     "preamp pair"}
-  {M142 n  0.22  3.2   1   up_a        vin         gnd         "triode load, gain about 2"}
-  {M143 n  0.22  3.2   1   up_b        vin         gnd         "triode load"}
-  {M144 p  12    4     3   up_tail2    vbp         vin         "second-stage tail"}
+  {M142 n  0.44  3.2   1   up_a        vin         gnd         "triode load, gain about 2"}
+  {M143 n  0.44  3.2   1   up_b        vin         gnd         "triode load"}
+  {M144 p  36    4     9   up_tail2    vbp         vin         "second-stage tail, 18 uA"}
   {M145 p  2     0.5   1   up_mirror   up_a        up_tail2    "second-stage pair"}
   {M146 p  2     0.5   1   up_stage2   up_b        up_tail2    "second-stage pair"}
-  {M147 n  0.5   2     1   up_mirror   up_mirror   gnd         "second-stage mirror"}
-  {M148 n  0.5   2     1   up_stage2   up_mirror   gnd         "second-stage mirror"}
+  {M147 n  1.5   2     1   up_mirror   up_mirror   gnd         "second-stage mirror"}
+  {M148 n  1.5   2     1   up_stage2   up_mirror   gnd         "second-stage mirror"}
   {M149 n  0.5   0.13  1   up_tail2    up_tail2    up_stage2   "clamp from the tail"}
-  {M150 p  0.15  0.3   1   up_inv      up_stage2   vin         "skewed inverter, weak PMOS"}
-  {M151 n  0.5   0.13  1   up_inv      up_stage2   gnd         "skewed inverter, strong NMOS"}
+  {M150 p  0.5   0.13  1   up_inv      up_stage2   vin         "inverter, trip near the mirror voltage"}
+  {M151 n  1     0.13  1   up_inv      up_stage2   gnd         "inverter"}
   {M152 p  1     0.13  1   up          up_inv      vin         "output inverter"}
   {M153 n  0.5   0.13  1   up          up_inv      gnd         "output inverter"}
   {M154 p  0.4   4     1   up_hyst     vbp         vin         "hysteresis source, 0.2 uA"}
@@ -170,8 +170,8 @@ set window_devices {
 }
 
 set window_bottom {
-  {M135 M133 M131 M130 M129 M125 M124 M142 M143 M147 M148 M149 M151 M153
-   M39 M40 M44 M45 M79 M80 M81 M82 M86 M87}
+  {M135 M133 M131 M130 M129 M125 M124 M39 M40 M44 M45 M79 M80 M81 M82 M86 M87
+   M142 M143 M147 M148 M149 M151 M153}
   {M120 M38 M78 M1 M2 M5}
   {C1 C4 C5 C7 C9}
 }

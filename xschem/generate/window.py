@@ -8,9 +8,9 @@ STACK = 32
 params = dict(
     unit_w="0.4u", low_w="1.2u", high_w="2.4u",
     sink_unit_w="2u", sink_low_w="2.68u", sink_high_w="1.36u", sink_l="20u", sink_high_l="40u",
-    tail1_w="16u", tail1_ng=4, in1_w="12u", in1_l="0.5u", in1_ng=4, load_w="0.22u", load_l="3.2u",
-    tail2_w="12u", tail2_ng=3, in2_w="2u", in2_l="0.5u", mirror_w="0.5u", mirror_l="2u",
-    inv1_pw="0.15u", inv1_pl="0.3u", inv1_nw="0.5u", inv2_pw="1u", inv2_nw="0.5u",
+    tail1_w="32u", tail1_ng=8, in1_w="12u", in1_l="0.5u", in1_ng=4, load_w="0.44u", load_l="3.2u",
+    tail2_w="36u", tail2_ng=9, in2_w="2u", in2_l="0.5u", mirror_w="1.5u", mirror_l="2u",
+    inv1_pw="0.5u", inv1_pl="0.13u", inv1_nw="1u", inv2_pw="1u", inv2_nw="0.5u",
     hyst_w="0.4u", hyst_l="4u", switch_w="0.3u", switch_l="0.13u", low_miller="8u",
     shift_w="2u", shift_l="2u", shift_sink_w="1u", shift_sink_l="13u", servo_w="2u", servo_l="2u",
     unit_load_w="0.5u", unit_load_l="8u", low_load_w="1u", low_load_l="2u",
@@ -155,7 +155,7 @@ def comparator(x, y, reference, output, prefix, asserting_low):
     # stage2 output device takes the preamp side that falls when the output asserts
     falling, rising = (vctrl_drain, reference_drain) if asserting_low == "a" else (reference_drain, vctrl_drain)
 
-    mos("pmos", x, y, tail, "vbp", "vin", "vin", p["tail1_w"], "4u", ng=p["tail1_ng"], note="preamp tail 8 uA")
+    mos("pmos", x, y, tail, "vbp", "vin", "vin", p["tail1_w"], "4u", ng=p["tail1_ng"], note="preamp tail 16 uA: drives the drawn wiring in about 1 ns")
     mos("pmos", x, y + 150, vctrl_drain, "vctrl", tail, "vin", p["in1_w"], p["in1_l"], ng=p["in1_ng"],
         note="input pair: 6 um2 each for offset, weak inversion")
     mos("pmos", x + 160, y + 150, reference_drain, reference, tail, "vin", p["in1_w"], p["in1_l"], ng=p["in1_ng"])
@@ -163,7 +163,7 @@ def comparator(x, y, reference, output, prefix, asserting_low):
         note="triode load: 0.22u wide so the 4 nm width spread stays under 2%")
     mos("nmos", x + 160, y + 300, reference_drain, "vin", "gnd", "gnd", p["load_w"], p["load_l"])
 
-    mos("pmos", x + 360, y, second_tail, "vbp", "vin", "vin", p["tail2_w"], "4u", ng=p["tail2_ng"], note="second tail 6 uA")
+    mos("pmos", x + 360, y, second_tail, "vbp", "vin", "vin", p["tail2_w"], "4u", ng=p["tail2_ng"], note="second tail 18 uA: slews the drawn stage-2 node")
     mos("pmos", x + 360, y + 150, mirror, rising, second_tail, "vin", p["in2_w"], p["in2_l"], note="second pair: 1 um2, offset divided by the preamp gain")
     mos("pmos", x + 520, y + 150, second, falling, second_tail, "vin", p["in2_w"], p["in2_l"])
     mos("nmos", x + 360, y + 300, mirror, mirror, "gnd", "gnd", p["mirror_w"], p["mirror_l"], note="mirror load: long, strong inversion, low gm for offset")
@@ -171,7 +171,7 @@ def comparator(x, y, reference, output, prefix, asserting_low):
 
     mos("nmos", x + 520, y + 450, second_tail, second_tail, second, "gnd", "0.5u", "0.13u",
         note="clamp: stage2 rests a Vgs below tail2, not at gnd, so it swings less")
-    mos("pmos", x + 720, y + 150, buffer, second, "vin", "vin", p["inv1_pw"], p["inv1_pl"], note="weak PMOS: trip near the mirror voltage")
+    mos("pmos", x + 720, y + 150, buffer, second, "vin", "vin", p["inv1_pw"], p["inv1_pl"], note="trip near the mirror voltage, drives the drawn wiring")
     mos("nmos", x + 720, y + 300, buffer, second, "gnd", "gnd", p["inv1_nw"], "0.13u")
     mos("pmos", x + 880, y + 150, output, buffer, "vin", "vin", p["inv2_pw"], "0.13u", note="drives 10 fF")
     mos("nmos", x + 880, y + 300, output, buffer, "gnd", "gnd", p["inv2_nw"], "0.13u")
