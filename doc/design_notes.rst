@@ -495,7 +495,17 @@ a 1 um NMOS. The extracted delay is now 4.6 to 7.0 ns over tt, ss and ff and bot
 through at both VREF with no switching on the plateaus (figures in the README), and the quiescent current rose
 from 97.5 to 138 uA at tt (limit 160 uA). The latency is still longer than the stage delay, so a fast step still
 adds units in bursts; at ss, VREF 0.6 V the run settled at 6 units and then stopped in ngspice at 6.27 us with
-vctrl 0.162 V, just under the lower threshold, where a slow input meets the comparator (3.6).
+vctrl 0.162 V, just under the lower threshold, where a slow input meets the comparator (3.6). Every node saved
+over the last 57 ns before that stop shows the up comparator in its regenerative edge: its second-stage node rising
+from 0.19 to 0.61 V and the inverter node falling from 1.08 to 0.56 V, while the hysteresis switch's drain crossed
+its source. With 20 fF added on both hysteresis nodes the run passed that point and stopped at 7.98 us after 19
+minutes; with the hysteresis current cut tenfold it had not finished after 20 minutes. Neither is taken.
+
+At ff, VREF 0.6 V (every node saved from 5.95 us) the loop settles into a cycle of about 50 ns: an up request adds
+two units because up falls 4.5 ns after the first unit switches, against a stage delay of 4.83 ns; VOUT rises
+127 mV, dn waits out the lockout, and then removes two units because vctrl stands at 1.16 V, far above the upper
+threshold (0.78 V), and needs 7 ns to return; VOUT then falls 190 mV and the cycle repeats. The loop latency at
+ss and ff needs a faster comparator or a shorter path for vctrl back into the window; both remain open.
 
 5 Drawn core
 ============

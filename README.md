@@ -27,16 +27,18 @@ Inside the window nothing switches, so there is no clock and no limit cycle at s
 The whole regulator is drawn as transistors and simulated in ngspice. The core (residue_ota with the residue PMOS,
 and window) is drawn by `layout/core.tcl` in Magic, passes the kit's DRC with no error and matches its schematic
 in LVS, and every regulator bench simulates its extraction. The pass array, the shift register and the controller
-stay schematic. The Python model and its yield, the Ahuja fault and the datasheet are not built yet. Every row
-that is not met, and every part that is not built, is listed in `signoff/pending`, which CI prints.
+stay schematic. The regulator settles after the 0 to 15 mA step at tt, and at ss with VREF 0.9 V. At ff, and at ss
+with VREF 0.6 V, the switched loop's latency still exceeds the stage delay and those runs do not finish (design
+notes 4.8). The Python model and its yield, the Ahuja fault and the datasheet are not built yet. Every row that is
+not met, and every part that is not built, is listed in `signoff/pending`, which CI prints.
 
 ## 2 Results
 
-The figures come from `.ci/run` in a fresh clone of commit 3029208 with an empty HOME (2026-12-21). Later commits
-changed documents, the pending list and a schematic-writer refactor that writes byte-identical schematics. Corners
-are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C). "Extracted" marks a figure simulated on the
-extraction of the drawn core, with the pass array, register and controller as schematics. "stop" marks a run in
-which ngspice stopped with a time step too small before the figure was taken (design notes 4.5 to 4.7).
+The figures come from `signoff run signoff/lovtrak.toml -j 8` and `signoff run signoff/core.toml` on commit
+056e7fe (2026-12-21, 8 cores). Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C).
+"Extracted" marks a figure simulated on the extraction of the drawn core, with the pass array, register and
+controller as schematics. "stop" marks a run in which ngspice stopped with a time step too small, and "limit" a
+run that passed its bench's time limit, before the figure was taken.
 
 The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 
@@ -44,35 +46,42 @@ The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 |---|---|---|---|---|---|
 | DRC errors, residue_ota / window | 0 | 0 / 0 | | | layout |
 | LVS | match | match / match | | | layout |
-| Area, residue_ota / window | printed | 25766 / 15538 um2 | | | layout |
-| Phase margin, 0.5 to 15 mA, VREF 0.6 / 0.9 V (loop) | 45 deg | 61.3 / 73.4 | 60.6 / 64.0 | 78.0 / 74.0 | extracted |
-| Comparator offset sigma, upper edge (offset, 30 samples) | 5 mV | 2.33 | 2.18 | 2.47 | extracted |
-| Comparator offset sigma, lower edge (offset, 30 samples) | 5 mV | 2.28 | 2.18 | 2.45 | extracted |
+| Area, residue_ota / window | printed | 25766 / 19573 um2 | | | layout |
+| Phase margin, 0.5 to 15 mA, VREF 0.6 / 0.9 V (loop) | 45 deg | 61.3 / 73.4 | 60.6 / 63.9 | 78.0 / 74.0 | extracted |
+| Comparator offset sigma, upper edge (offset, 30 samples) | 5 mV | 1.72 | 1.75 | 1.70 | extracted |
+| Comparator offset sigma, lower edge (offset, 30 samples) | 5 mV | 1.88 | 1.82 | 1.88 | extracted |
 | Fault fault_pair_swap | caught | caught by LVS of residue_ota | | | layout |
-| Fault fault_cmp_length (cmp_hi_offset) | caught | 5.28 to 5.95 mV at the three corners | | | extracted |
+| Fault fault_cmp_length (cmp_hi_offset) | caught | 5.74 to 6.08 mV at the three corners | | | extracted |
 
-The regulator is judged by `signoff/lovtrak.toml` on the extracted core. That run did not end clean. Its reg runs
-stopped in ngspice, so regulates_tt and iq, which the schematic regulator met before, gave no value and fail, and
-the other rows that those runs judge stand in `signoff/pending`. The planted fault fault_clear holds the register at 0 units at
-every corner, but the register run at ss stops under it, so it is not counted as caught. The whole `.ci/run` took
-3458 s on 8 cores, against a target of 30 minutes, and exited with status 2.
+The regulator is judged by `signoff/lovtrak.toml` on the extracted core; that run ended SIGNOFF OPEN, with every
+row that failed listed in `signoff/pending`. Figures are VREF 0.6 / 0.9 V where two are given.
 
-| Row (bench) | Limit | tt 0.6 / 0.9 V | ss 0.6 / 0.9 V | ff 0.6 / 0.9 V |
-|---|---|---|---|---|
-| VOUT error, droop, ripple, start-up, overshoot, quiescent current (reg) | | stop 6.31 / 6.27 us | stop 6.75 / 6.20 us | no figure / stop 6.38 us |
-| Phase margin, 0.5 to 15 mA (loop) | 45 deg | 61.3 / 73.4 | 60.6 / 64.0 | 78.0 / 74.0 |
-| Phase margin at no load (loop) | 45 deg | 80.7 / 76.9 | 83.7 / 80.2 | 69.0 / 65.2 |
-| Crossover at the least margin (loop) | printed | 12.5 / 9.3 MHz | 8.4 / 6.1 MHz | 12.7 / 13.2 MHz |
-| Units moved by a half-unit step (step) | 1 | past the 10-minute limit | stop 4.05 us / 4 moved, 4 taken back | 0 / 0 |
-| Units on during a 2 us ramp (powerup, 10 samples a corner) | 0 | 0 | 0 | 0 |
-| Stage delay at code 10 (register) | 6 ns | 4.95 | 5.92 | 4.83 |
-| Lockout (register) | 15 to 30 ns | 20.2 | 24.2 | 21.8 |
-| Residue at the vctrl floor (ota_floor) | 2.3 units | | 2.53 / 2.69 | |
-| dn edge / up edge, all corners and VREF (edges, 60 samples) | 0.15 to 0.3 / 1.5 to 1.6 units | 0.194 to 0.272 / 1.420 to 1.661, 30 outside | | |
+| Row (bench) | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| VOUT error at 0.5, 5 and 15 mA (reg) | 2 % | 0.022 / 0.061 | stop 6.27 us / 0.042 | stop 6.23 us / limit | extracted |
+| Droop, 0 to 15 mA in 100 ns (reg) | 120 mV | 85.0 / 89.3 | stop / 118.4 | stop / limit | extracted |
+| Ripple at 5 mA (reg) | 10 mV | 0.0007 / 0.0004 | stop / 0.0001 | stop / limit | extracted |
+| Switchings at 5 mA and at 15 mA (reg) | 0 | 0 / 0 | stop / 0 | stop / limit | extracted |
+| Start-up (reg) | 10 us | 3.01 / 3.06 | stop / 4.49 | stop / limit | extracted |
+| Start-up overshoot (reg) | 5 % | 0.018 / 0.016 | stop / 0.002 | stop / limit | extracted |
+| VOUT error at no load (reg) | 1 % | 0.018 / 0.016 | stop / 0.158 | stop / limit | extracted |
+| Quiescent current (reg) | 160 uA | 138.1 / 137.5 | | | extracted |
+| Phase margin, 0.5 to 15 mA (loop) | 45 deg | 61.3 / 73.4 | 60.6 / 63.9 | 78.0 / 74.0 | extracted |
+| Phase margin at no load (loop) | 45 deg | 80.7 / 77.0 | 83.7 / 80.2 | 69.1 / 65.2 | extracted |
+| Units moved by a half-unit step (step) | 1 | limit / stop 5.22 us | stop 4.00 us / limit | stop 5.09 us / 1 | extracted |
+| Units on during a 2 us ramp (powerup, 10 samples a corner) | 0 | 0 | 0 | 0 | extracted |
+| Units on during a 20 us ramp / after 5 mA (powerup_slow, VREF 0.9 V) | 0 / 3 | | 0 / 3 | | extracted |
+| Stage delay at code 10 (register) | 6 ns | 4.95 | 5.92 | 4.83 | schematic |
+| Lockout (register) | 15 to 30 ns | 20.2 | 24.2 | 21.8 | schematic |
+| Residue at the vctrl floor (ota_floor) | 2.3 units | | 2.53 / 2.69 | | extracted |
+| OTA offset, 3 sigma (ota_offset, 30 samples, VREF 0.6 V) | 6 mV | -4.54 to 2.06 over the three corners | | | extracted |
+| dn edge / up edge, all corners and VREF (edges, 60 samples) | 0.15 to 0.3 / 1.5 to 1.6 units | 0.193 to 0.276 / 1.371 to 1.684, 31 outside | | | extracted |
 
-The schematic runs made while the blocks were changed give the figures that the stopped reg runs could not
-print. Start-up overshoot was at most 3.8 % (ff, VREF 0.6 V) and droop at VREF 0.9 V was 80.4 mV at tt, 92.9 mV at
-ss and 102.8 mV at ff, read from waveforms up to a stop where one came later (design notes 1.15 and 1.17).
+The comparator delay for a 30 mV overdrive step (window_delay bench, run outside the configuration) is 4.6 to 7.0
+ns on the extracted window over the three corners and both VREF, against 8.6 to 14.0 ns before the comparators
+were reworked (design notes 4.8). The planted fault fault_clear holds the register at 0 units at every corner, but
+the register run at ss stops under it, so it is not counted as caught. The last `.ci/run` on record took 3458 s
+on 8 cores, against a target of 30 minutes.
 
 ## 3 Use
 
