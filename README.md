@@ -68,7 +68,7 @@ row that failed listed in `signoff/pending`. Figures are VREF 0.6 / 0.9 V where 
 | Quiescent current (reg) | 160 uA | 138.1 / 137.5 | | | extracted |
 | Phase margin, 0.5 to 15 mA (loop) | 45 deg | 61.3 / 73.4 | 60.6 / 63.9 | 78.0 / 74.0 | extracted |
 | Phase margin at no load (loop) | 45 deg | 80.7 / 77.0 | 83.7 / 80.2 | 69.1 / 65.2 | extracted |
-| Units moved by a half-unit step (step) | 1 | limit / stop 5.22 us | stop 4.00 us / limit | stop 5.09 us / 1 | extracted |
+| Units moved by a half-unit step (step) | 1 | stop 5.54 us / stop 5.22 us | stop 4.00 us / limit | stop 5.09 us / 1 | extracted |
 | Units on during a 2 us ramp (powerup, 10 samples a corner) | 0 | 0 | 0 | 0 | extracted |
 | Units on during a 20 us ramp / after 5 mA (powerup_slow, VREF 0.9 V) | 0 / 3 | | 0 / 3 | | extracted |
 | Stage delay at code 10 (register) | 6 ns | 4.95 | 5.92 | 4.83 | schematic |
@@ -80,8 +80,10 @@ row that failed listed in `signoff/pending`. Figures are VREF 0.6 / 0.9 V where 
 The comparator delay for a 30 mV overdrive step (window_delay bench, run outside the configuration) is 4.6 to 7.0
 ns on the extracted window over the three corners and both VREF, against 8.6 to 14.0 ns before the comparators
 were reworked (design notes 4.8). The planted fault fault_clear holds the register at 0 units at every corner, but
-the register run at ss stops under it, so it is not counted as caught. The last `.ci/run` on record took 3458 s
-on 8 cores, against a target of 30 minutes.
+the register run at ss stops under it, so it is not counted as caught. `.ci/run` in a fresh clone of commit 263d120
+with an empty HOME gave the same figures (the step run at tt, VREF 0.6 V stopped at 5.54 us there, where the run
+that shared its cores passed the 10-minute limit first), ended with core SIGNOFF PASS and lovtrak SIGNOFF OPEN,
+exited with status 0 and took 2763 s on 8 cores, against a target of 30 minutes.
 
 ## 3 Use
 
