@@ -99,3 +99,37 @@ the unit grows faster than the residue's reach when hot at the lowest input. The
 the ten crossing points, which is the miss that the edge_up row already shows at the sign-off corners. The register
 bench stopped in ngspice with a time step too small at ss_hot and ff_cold, at the lockout decision, as described in
 the design notes (3.6). Each miss stands in signoff/pending under the crossings key.
+
+4 Edges after the comparator rework
+===================================
+
+The window's comparators were reworked after the run above (design notes 4.8), so the edges bench alone was run
+again at the crossings: ``signoff sim benches/crossings.toml edges`` with two mismatch samples at each crossing and
+VREF, on the circuits of commit 7611011 (2026-12-21), drawn core extracted. The residue floor, stage delay and
+lockout come from benches that do not contain the comparators and were not repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - dn edge, 0.6 / 0.9 V (units, row 0.15 to 0.3)
+     - up edge, 0.6 / 0.9 V (units, row 1.5 to 1.6)
+   * - ss_hot
+     - 0.233 to 0.241 / 0.178 to 0.187
+     - 1.493 to 1.563 / 1.374 to 1.504
+   * - ff_cold
+     - 0.249 to 0.266 / 0.221 to 0.236
+     - 1.573 to 1.683 / 1.483 to 1.589
+   * - ff_low
+     - 0.225 to 0.239 / 0.170 to 0.183
+     - 1.443 to 1.557 / 1.400 to 1.572
+   * - ss_passive_fast
+     - 0.247 to 0.259 / 0.197 to 0.206
+     - 1.502 to 1.581 / 1.371 to 1.476
+   * - ff_passive_slow
+     - 0.241 to 0.258 / 0.211 to 0.226
+     - 1.523 to 1.635 / 1.424 to 1.537
+
+The dn edge stays inside its band at every crossing. The up edge leaves 1.5 to 1.6 at nine of the ten points
+(1.371 to 1.683), against five of ten before the rework; the spread between the two samples of one point grew to
+as much as 0.17 unit, as at the sign-off corners, where edge_up now spans 1.371 to 1.684 units.
