@@ -468,8 +468,8 @@ shunt on every node, which the window's operating points at ss need (1.19).
      - dropped
 
 Every stop fell at a decision of a comparator, a Schmitt trigger or a unit handover, and ngspice named the supply
-or the delay bias, the nodes that carry the most device terminals. The cause is not found, and the rows that these
-runs judge stand in the pending list.
+or the delay bias, the nodes that carry the most device terminals. These trials did not find the cause; note 4.8
+gives it. The rows that these runs judge stand in the pending list.
 
 4.8 Comparators slowed by the drawn wiring: the switched loop oscillated
 -----------------------------------------------------------------------

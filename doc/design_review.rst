@@ -118,7 +118,7 @@ row named here is a row of the sign-off configuration or of the locked limits.
      - serious
      - Schmitt triggers on the detector, the release timer and the lockout, hysteresis in both comparators, an
        estimated route on every inner logic net, the idle code loads parked at vin, and one simulator setting
-       for every bench. Stops after the load steps remain (design notes 3.6, 4.5)
+       for every bench. The stops after the load steps were an oscillation of the switched loop (W6; design notes 3.6, 4.5, 4.8)
      - register at every corner, reg, step
    * - W2
      - VOUT overshot by 49 % at tt, VREF 0.6 V during the input ramp, because the residue turned fully on before

@@ -160,7 +160,7 @@ def comparator(x, y, reference, output, prefix, asserting_low):
         note="input pair: 6 um2 each for offset, weak inversion")
     mos("pmos", x + 160, y + 150, reference_drain, reference, tail, "vin", p["in1_w"], p["in1_l"], ng=p["in1_ng"])
     mos("nmos", x, y + 300, vctrl_drain, "vin", "gnd", "gnd", p["load_w"], p["load_l"],
-        note="triode load: 0.22u wide so the 4 nm width spread stays under 2%")
+        note="triode load: 0.44u wide, twice the width for twice the preamp current at the same gain; width spread under 1%")
     mos("nmos", x + 160, y + 300, reference_drain, "vin", "gnd", "gnd", p["load_w"], p["load_l"])
 
     mos("pmos", x + 360, y, second_tail, "vbp", "vin", "vin", p["tail2_w"], "4u", ng=p["tail2_ng"], note="second tail 18 uA: slews the drawn stage-2 node")
