@@ -11,9 +11,9 @@
 * ----------------------------------------
 * 200 ns ramp for the request run; the power-up run alters it to 2 us
 Vin  vin  0  pwl(0 0 200n {vdd})
+* vbn as the window holds it, 2 uA into a 1u/1u diode with the 0.6 pF of its MIM
 Ibn  vin  vbn  2u
-* bias line decoupling
-Cbn  vbn  0    100f
+Cbn  vbn  0    600f
 XMbn vbn  vbn  0  0  sg13_lv_nmos w=1u l=1u ng=1 m=1
 
 * code 10 through 10 kOhm

@@ -26,10 +26,10 @@ Rdir dirsrc dir 1k
 * four-stage chains, one per code
 * ----------------------------------------
 .subckt chain vin dir en clr d1 d0 g0 g1 g2 g3
-* own bias per chain with its decoupling, as in the register testbench
+* own bias per chain, as the window drives vbn
 Ibn vin vbn 2u
 XMbn vbn vbn 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
-Cbn vbn 0 100f
+Cbn vbn 0 600f
 X0  vin 0 vin q1 en dir clr d1 d0 vbn q0 g0 shift_stage
 X1  vin 0 q0  q2 en dir clr d1 d0 vbn q1 g1 shift_stage
 X2  vin 0 q1  q3 en dir clr d1 d0 vbn q2 g2 shift_stage

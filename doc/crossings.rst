@@ -98,7 +98,8 @@ The residue floor falls under 2.3 units at ss_hot (2.240 at VREF 0.6 V) and ff_l
 the unit grows faster than the residue's reach when hot at the lowest input. The up edge leaves its band at five of
 the ten crossing points, which is the miss that the edge_up row already shows at the sign-off corners. The register
 bench stopped in ngspice with a time step too small at ss_hot and ff_cold, at the lockout decision, as described in
-the design notes (3.6). Each miss stands in signoff/pending under the crossings key.
+the design notes (3.6); section 5 gives the rerun in which it runs through. Each remaining miss stands in
+signoff/pending under the crossings key.
 
 4 Edges after the comparator rework
 ===================================
@@ -133,3 +134,44 @@ lockout come from benches that do not contain the comparators and were not repea
 The dn edge stays inside its band at every crossing. The up edge leaves 1.5 to 1.6 at nine of the ten points
 (1.371 to 1.683), against five of ten before the rework; the spread between the two samples of one point grew to
 as much as 0.17 unit, as at the sign-off corners, where edge_up now spans 1.371 to 1.684 units.
+
+5 Register after the bias decoupling change
+===========================================
+
+The register and stage delay benches now hold vbn on 0.6 pF, the value of the window's MIM, in place of 100 fF
+(design notes 3.10). Both were run again at the five crossings with ``signoff sim benches/crossings.toml
+stage_delay register`` on the working tree of 2026-12-21 after commit 3cb3790, shift stages and controller as
+schematics. The register bench runs through at every crossing, including ss_hot and ff_cold where it stopped
+before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Stage delay, register (ns, row 6)
+     - Stage delay, code 10 in the stage delay bench (ns)
+     - Lockout (ns, row 15 to 30)
+   * - ss_hot
+     - 4.97
+     - 4.97
+     - 20.81
+   * - ff_cold
+     - 5.02
+     - 4.96
+     - 23.76
+   * - ff_low
+     - 4.37
+     - 4.32
+     - 18.98
+   * - ss_passive_fast
+     - 5.87
+     - 5.87
+     - 24.14
+   * - ff_passive_slow
+     - 4.86
+     - 4.80
+     - 19.86
+
+At every crossing the register fills to 16 units and drains to 0, with no thermometer-order violation, no move
+while frozen and no unit on during power-up.
+

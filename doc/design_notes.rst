@@ -317,7 +317,7 @@ during the ramp and the clear then releases on the timer about 2 us after power-
 ------------------------------
 
 Four delay chains sharing one vbn diode ran 8 % faster than the register, because switching kicked the shared
-vbn up. The stage delay bench gives each chain its own 2 uA diode with 100 fF. In the regulator, vbn is
+vbn up. The stage delay bench gives each chain its own 2 uA diode and decoupling (3.10). In the regulator, vbn is
 decoupled inside the window.
 
 3.4 Time step stopped on vbn
@@ -368,6 +368,19 @@ depleted gate and no node floats.
 At ff the register bench's first steady up request filled all 16 units before its dn request, so the lockout
 figure read -31.8 ns. The first steady request is now 40 ns long, which stops at 11 to 12 units at every corner, and
 the dn request that follows is 47 ns long so that the lockout after it ends before the second steady request.
+
+3.10 Bench bias lighter than the window's
+-----------------------------------------
+
+With the clear inverted (the planted fault of the power-up clear), the power-up run of the register bench at ss
+stopped with a time step too small on vbn at 3.46 us, where the release timer expired and all 16 stages switched at
+once. The register and stage delay benches decoupled vbn with 100 fF, while the window holds vbn on its own 20 um
+MIM (about 0.6 pF). Both benches now load vbn with 0.6 pF. The fault run then ends at every corner with 0 units
+after the fill, and the stage delay stays within 0.02 ns (4.96, 5.92 and 4.84 ns at tt, ss and ff). The lockout
+moved from 20.2 to 22.5 ns at tt and stayed at 24.2 and 21.7 ns at ss and ff (register bench, schematic leaves).
+The kit's MIM model in the bench in place of the plain capacitor gave the same figures at the sign-off corners, but
+the register run at the ss_passive_fast crossing then stopped at 128 ns during the supply ramp with no node moving,
+so the bench keeps a plain capacitor of the MIM's value.
 
 4 Whole regulator
 =================
@@ -506,6 +519,34 @@ two units because up falls 4.5 ns after the first unit switches, against a stage
 127 mV, dn waits out the lockout, and then removes two units because vctrl stands at 1.16 V, far above the upper
 threshold (0.78 V), and needs 7 ns to return; VOUT then falls 190 mV and the cycle repeats. The loop latency at
 ss and ff needs a faster comparator or a shorter path for vctrl back into the window; both remain open.
+
+4.9 Loop latency against the stage delay
+----------------------------------------
+
+Every node of reg at tt, VREF 0.9 V was saved from 5.95 us on an extracted core with the window placement trial
+below. During the 0 to 15 mA ramp each up request moved two units, the second one stage delay (4.6 ns) after the
+first, because the request fell only 7.6 ns after the first unit switched. Of that, vctrl took about 3.5 ns to
+climb back across the lower threshold, since VOUT recovered to within a few millivolts of VREF and the residue loop
+then moved vctrl at 10 to 30 mV/ns. The up comparator took about 4 ns to release, because its overdrive stayed
+under 10 mV and its preamp and second stage sat deep in saturation (preamp outputs 0.43 and 0.09 V, second-stage
+node 1.0 V on the 1.2 V supply). The controller took 0.6 ns. At ff, VREF 0.9 V the latency was 4.0 to 4.4 ns
+against a stage delay of 4.3 ns in the regulator. The stage delay cannot grow, because the project's stage delay row
+holds it at or under 6 ns at ss, where it is 5.92 ns.
+
+The window placement trial placed every MOS's source column between its drain and gate columns and drew each
+comparator's pair, second stage and inverters side by side with the long tail devices at the row ends. The
+coupling from each input of the up comparator's second stage to its drain fell from 7.1 and 7.7 fF to under
+0.8 fF, and the window_delay figures (30 mV overdrive, extracted) fell from 5.75, 6.95 and 6.0 ns to 4.0, 4.7 and
+4.3 ns for the up release at tt, ss and ff. DRC and LVS stayed clean and the offset sigma stayed at 1.6 to
+2.0 mV. In reg, ff at VREF 0.6 V then settled (droop 118.1 mV, error 0.55 %) and the droop at ss, VREF 0.9 V fell
+from 118.4 to 107.1 mV, but tt stopped in ngspice at both VREF (6.13 us at 0.9 V, where the lockout ended while dn
+waited, and 13.02 us at 0.6 V), as did ff at 0.9 V (6.30 us) and ss at 0.6 V (6.65 us), each after two-unit steps.
+The trial was not taken, because regulates_tt and iq, met at tt with the committed placement, gave no value.
+
+Two other trials did not help. An ideal capacitor of 150 or 300 fF from VOUT to vctrl, added to the extracted
+netlist, left the two-unit steps at tt with a latency of 7.1 to 7.6 ns. A first-step hold-off in the controller was
+reviewed and not built, because it would cost the droop limit at ss (design review, section 2). Closing the case
+needs comparators about twice as fast from saturation together with a faster return of vctrl.
 
 5 Drawn core
 ============

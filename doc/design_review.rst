@@ -154,3 +154,65 @@ row named here is a row of the sign-off configuration or of the locked limits.
        stronger inverter: 4.6 to 7.0 ns extracted, and reg at tt settles at both VREF. The loop latency still
        exceeds the stage delay at ss and ff, where reg stays pending (design notes 4.8)
      - ``regulates_tt``, ``iq``, ``vout_error``, ``limit_cycle_15ma``, ``ripple_15ma``
+
+2 First-step hold-off, reviewed and not built
+=============================================
+
+On the extracted core the switched loop's latency at tt, VREF 0.9 V is 7.6 ns from a unit switching to en falling
+(about 3 ns for vctrl to climb back across the lower threshold, about 4 ns for the up comparator to release and
+0.6 ns in the controller), against a stage delay of 4.6 ns in the regulator, so one request moves two units (design
+notes 4.9). A change of the controller was proposed: en rises with the request for a capture pulse of about 1.5 ns,
+stays low for a hold-off of about 10 ns at tt from two starved timers on vbn, and then stands while the request
+stands. The change was reviewed against the specification and the plan by reading and hand estimates alone, with
+no simulation. The table gives each case with its estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 12 38
+
+   * - Case
+     - Failing case
+     - Severity
+     - Amendment it would need
+   * - H1
+     - The hold-off counts from the request and the latency from the unit, so the margin is under 20 % at tt
+       (8.3 ns against 10 ns) and about 10.7 ns against 12 ns at ss. The vctrl part of the latency follows the OTA
+       bias, not vbn
+     - breaks ``step_units``
+     - Latency measured at every corner, VREF and bias setting, and a row for a hold-off 25 % longer
+   * - H2
+     - The lockout starts at the end of the capture pulse instead of one latency later, so dn is unmasked 16 ns
+       after a handover, before the residue's overshoot peaks near 23 ns
+     - breaks ``step_reverse``
+     - Lockout started when the request falls
+   * - H3
+     - A dn request arriving during the hold-off would be masked by the lockout and the register would move with
+       both comparators asserted
+     - does not apply
+     - The freeze already reads the raw comparator outputs, ahead of the lockout
+   * - H4
+     - At ss, 1.08 V, VREF 0.9 V the residue is saturated during the ramp and the second unit arrives about 6 ns
+       late, one unit of lag that a 5.92 ns stage delay wins back only slowly. Estimated 25 to 50 mV of extra droop
+       against the 120 mV limit (107 to 118 mV today)
+     - breaks ``droop``
+     - None within the change; a shorter stage delay conflicts with the latency
+   * - H5
+     - A request that falls inside the capture pulse leaves a runt en pulse and a latch near mid-rail
+     - breaks ``register_order``
+     - Every capture pulse lasts its full width once started
+   * - H6
+     - A request that drops and returns within a nanosecond meets half-reset timers, and the timers start in an
+       arbitrary state after power-up
+     - breaks ``step_units``
+     - Timers held in reset while the request is low or the clear is asserted
+   * - H7
+     - A standing request still ends one latency after the residue crosses back, so every run of two or more units
+       moves one too many
+     - risk
+     - A row for one corrective move per load edge
+
+H4 decides the matter: the hold-off that makes one request move one unit at tt and ff costs the droop limit at ss,
+where the register must step at its full rate while the residue is saturated. The change was not built. A prototype
+of the controller with the hold-off was run on the register bench only: three 2 ns requests moved one unit each at
+tt, ss and ff, and the steady request of 40 ns no longer reached the ninth unit at ss, so the bench's stage delay
+figure read 26.7 ns there. The open case stays with the loop latency itself (design notes 4.9).

@@ -95,7 +95,7 @@ The targets below run from the project's root.
 | `make corners` | reg, loop, step and edges at tt, ss and ff, VREF 0.6 and 0.9 V |
 | `make mc CORNER=ss VREF=0.6 TEMP=-40` | The fixed-seed mismatch benches (offset, ota_offset, edges), 30 samples |
 | `make layout` | Draws the core with `layout/core.tcl`, writes the PNG views under `doc/`, extracts both cells and runs `signoff run signoff/core.toml` (DRC, LVS, phase margin and comparator offsets on the extraction) |
-| `make crossings` | The shortest block benches at the crossings of the specification's ranges, outside CI (results in `doc/crossings.rst`) |
+| `make crossings` | The shortest block benches at the crossings of the specification's ranges, outside CI (results in lovtrak crossings) |
 | `make test` | What CI runs: netlists, the drawn core, the measurement tests, and `signoff run` on every configuration in `signoff/` |
 | `make model`, `make datasheet` | Not built yet: each stops with a message |
 
