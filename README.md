@@ -28,14 +28,15 @@ The whole regulator is drawn as transistors and simulated in ngspice. The core (
 and window) is drawn by `layout/core.tcl` in Magic, passes the kit's DRC with no error and matches its schematic
 in LVS, and every regulator bench simulates its extraction. The pass array, the shift register and the controller
 stay schematic. The regulator settles after the 0 to 15 mA step at tt, and at ss with VREF 0.9 V. At ff, and at ss
-with VREF 0.6 V, the switched loop's latency still exceeds the stage delay and those runs do not finish (design
-notes 4.8). The Python model and its yield, the Ahuja fault and the datasheet are not built yet. Every row that is
+with VREF 0.6 V, the switched loop's latency (7.6 ns at tt against a 4.6 ns stage delay) lets one request move two
+units, and those runs do not finish (design notes 4.8 and 4.9). The Python model and its yield, the Ahuja fault and the datasheet are not built yet. Every row that is
 not met, and every part that is not built, is listed in `signoff/pending`, which CI prints.
 
 ## 2 Results
 
-The figures come from `signoff run signoff/lovtrak.toml -j 8` and `signoff run signoff/core.toml` on commit
-056e7fe (2026-12-21, 8 cores). Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C).
+The figures come from `.ci/run` in a fresh clone of commit 3e100df (2026-12-21, 8 cores, empty HOME), which runs
+`signoff run` on signoff/core.toml and signoff/lovtrak.toml. Every figure matches the sign-off runs on commit 056e7fe
+except the register rows, whose benches now hold vbn on 0.6 pF (design notes 3.10). Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C).
 "Extracted" marks a figure simulated on the extraction of the drawn core, with the pass array, register and
 controller as schematics. "stop" marks a run in which ngspice stopped with a time step too small, and "limit" a
 run that passed its bench's time limit, before the figure was taken.
@@ -71,19 +72,20 @@ row that failed listed in `signoff/pending`. Figures are VREF 0.6 / 0.9 V where 
 | Units moved by a half-unit step (step) | 1 | stop 5.54 us / stop 5.22 us | stop 4.00 us / limit | stop 5.09 us / 1 | extracted |
 | Units on during a 2 us ramp (powerup, 10 samples a corner) | 0 | 0 | 0 | 0 | extracted |
 | Units on during a 20 us ramp / after 5 mA (powerup_slow, VREF 0.9 V) | 0 / 3 | | 0 / 3 | | extracted |
-| Stage delay at code 10 (register) | 6 ns | 4.95 | 5.92 | 4.83 | schematic |
-| Lockout (register) | 15 to 30 ns | 20.2 | 24.2 | 21.8 | schematic |
+| Stage delay at code 10 (register) | 6 ns | 4.96 | 5.92 | 4.84 | schematic |
+| Lockout (register) | 15 to 30 ns | 22.5 | 24.2 | 21.7 | schematic |
 | Residue at the vctrl floor (ota_floor) | 2.3 units | | 2.53 / 2.69 | | extracted |
 | OTA offset, 3 sigma (ota_offset, 30 samples, VREF 0.6 V) | 6 mV | -4.54 to 2.06 over the three corners | | | extracted |
 | dn edge / up edge, all corners and VREF (edges, 60 samples) | 0.15 to 0.3 / 1.5 to 1.6 units | 0.193 to 0.276 / 1.371 to 1.684, 31 outside | | | extracted |
 
 The comparator delay for a 30 mV overdrive step (window_delay bench, run outside the configuration) is 4.6 to 7.0
 ns on the extracted window over the three corners and both VREF, against 8.6 to 14.0 ns before the comparators
-were reworked (design notes 4.8). The planted fault fault_clear holds the register at 0 units at every corner, but
-the register run at ss stops under it, so it is not counted as caught. `.ci/run` in a fresh clone of commit 263d120
-with an empty HOME gave the same figures (the step run at tt, VREF 0.6 V stopped at 5.54 us there, where the run
-that shared its cores passed the 10-minute limit first), ended with core SIGNOFF PASS and lovtrak SIGNOFF OPEN,
-exited with status 0 and took 2763 s on 8 cores, against a target of 30 minutes.
+were reworked (design notes 4.8). In the regulator the switched loop's latency is 7.6 ns at tt, VREF 0.9 V against
+a stage delay of 4.6 ns, measured on a window placement trial that was not taken (design notes 4.9). The planted
+fault fault_clear is caught by register_fill (0 units at every corner). The `.ci/run` of commit 3e100df ended with
+core SIGNOFF PASS and lovtrak SIGNOFF OPEN (18 of 32 rows met, every other row on `signoff/pending`), exited with
+status 0 and took 4927 s against a target of 30 minutes, while a comparator sizing trial beside it held two of
+the eight cores. The fresh-clone run of commit 83a6419 without that load took 3064 s.
 
 ## 3 Use
 
