@@ -296,6 +296,36 @@ residue device within 0.03 unit, but only at widths of 0.3 to 1 um, where the un
 173 uA at tt. Doubling the stacks and sinks left the lower threshold's sigma at 5.0 mV, because most of it comes
 from the two servo amplifiers. The row needs another threshold generator and stays pending.
 
+2.16 Comparator release from saturation
+---------------------------------------
+
+The loop latency of 4.9 was mostly the up comparator's release: about 4 ns in the loop, and 5.75, 6.95 and 6.0 ns
+at tt, ss and ff for a 30 mV step back into the window on the extracted window (window_delay), with the second
+stage's inputs coupled to its drain by 7.1 and 7.7 fF of drawn wiring. Each comparator is now sized on its own:
+
+- preamp tails of 20 uA (dn) and 18 uA (up); input pairs of 24 um in 8 fingers at 0.2 um (dn) and 0.25 um (up),
+  4.8 and 6 um2 a device for offset, short for a low gate voltage under the tail;
+- triode loads of 1.6 um length (0.36 and 0.3 um wide), because the channel charge of the 3.2 um loads slowed the
+  preamp;
+- second stages on 22 and 20 uA with a 4 um by 0.13 um pair in weak inversion and a 0.75 um by 1 um mirror;
+- clamps of 8 and 6 um, so the second stage rests near the inverter's trip instead of a full swing below it;
+- inverters of 0.75 um over 2 and 1.5 um, output inverters of 1.5 over 1 um.
+
+The layout takes the placement trial of 4.9 (each source column between its drain and gate columns, each
+comparator's devices together with its long tails at the row ends) and runs the fast nets (preamp outputs, second
+stage, mirror, inverter and hysteresis nodes) on Metal5 lanes over the inner rows instead of down to the Metal3
+channel, with the Metal4 columns beside each fast pin left empty. DRC and LVS are clean.
+
+Extracted window, window_delay at 30 mV: assertion 1.87 to 2.12 ns and release 1.75 to 2.44 ns over tt, ss and ff
+and both VREF, against 4.6 to 7.0 ns before. Offset sigma (offset, 30 samples): upper 1.88, 1.79 and 2.21 mV, lower
+2.31, 2.03 and 2.55 mV at tt, ss and ff (tt with the setting of 4.10, ss and ff before it). The window draws
+100.7 uA at tt against 86.8 uA. Rows cmp_release_up and cmp_release_dn now hold each release at or under 3 ns at
+every corner and VREF: half of the 6 ns stage delay row, leaving the rest for vctrl's return and the controller.
+
+In reg (extracted core, the setting before 4.10) five of six runs then settled with one unit per request: droop at
+VREF 0.9 V 91.5, 95.3 and 118.4 mV at tt, ss and ff, VOUT error at most 0.064 % at tt and ss and 0.55 % at ff,
+iq 152.7 uA at tt, VREF 0.9 V. The sixth, tt at VREF 0.6 V, stopped in ngspice (4.10).
+
 3 Shift register and controller
 ===============================
 
@@ -547,6 +577,94 @@ Two other trials did not help. An ideal capacitor of 150 or 300 fF from VOUT to 
 netlist, left the two-unit steps at tt with a latency of 7.1 to 7.6 ns. A first-step hold-off in the controller was
 reviewed and not built, because it would cost the droop limit at ss (design review, section 2). Closing the case
 needs comparators about twice as fast from saturation together with a faster return of vctrl.
+The comparator rework of 2.16 took the release under 2.5 ns, and the step bench at tt now measures a loop latency
+of 2.99 and 3.00 ns at VREF 0.6 and 0.9 V against the stage delay of 4.96 ns, with one unit per request.
+
+4.10 Time steps taken into a regenerative edge
+----------------------------------------------
+
+With the comparators of 2.16, reg at tt, VREF 0.6 V stopped in ngspice at 9.1014 us. Every node saved from 8.95 us
+shows a clean loop: after the 15 to 5 mA release dn removed one unit at 9047 ns and one at 9080 ns, and the stop
+fell where the lockout's hold node, falling at 37 mV/ns, entered its Schmitt trigger. The time steps before the stop
+were 2 ns (the bench's limit) until the edge began, then 0.2 to 0.8 ns, then the collapse. The offset bench stopped
+the same way at tt, sample 7 (2.4037 us), in the dn comparator's release with vctrl ramping at 50 mV/us. With one
+change below (2 fF on the Schmitt trigger's nodes) reg stopped instead at 6.0333 us, inside the up comparator's
+decision, with 1.7 ns steps while vctrl fell at 24 mV/ns. The outcome moved with any small change, which marks the
+step control rather than the circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (one at a time, same netlists)
+     - reg, tt, VREF 0.6 V
+     - offset, tt, sample 7
+     - powerup, ss, sample 2
+   * - none (gear, reltol 1e-4, rshunt 1e10)
+     - stop at 9.1014 us
+     - stop at 2.4037 us
+     - passes
+   * - 2 fF instead of 0.5 fF on the Schmitt trigger's inner nodes, or on its output
+     - stop at 6.0333 us
+     -
+     -
+   * - 20 fF on both hysteresis source nodes of the window
+     - passes
+     - passes
+     -
+   * - 5 fF on both inverter nodes of the window
+     -
+     - passes
+     -
+   * - itl4 50
+     - stop at 9.1014 us; with the 2 fF change, stop at 6.0333 us
+     -
+     -
+   * - trtol 3
+     - passes, also with the 2 fF change; about 1.15 times the run time
+     - passes
+     - stop at 3.5406 us, where the release timer's node enters its Schmitt trigger
+   * - trtol 1
+     - passes, also with the 2 fF change; about 1.5 times the run time
+     - passes
+     - passes
+
+The reg runs of this table ended at 9.2 us, and the offset runs with added capacitance at 2.45 us; the other runs
+ran their whole bench. ngspice's default trtol of 7 lets gear take a step seven times longer than its
+truncation-error estimate allows, so a 2 ns step can land inside an edge that regenerates in well under a
+nanosecond, and Newton's method then fails at every smaller step too. trtol 1 takes the estimate as it is. The
+setting for every bench is now gear, reltol 1e-4, rshunt 1e10 and trtol 1, in signoff/lovtrak.toml and
+signoff/core.toml alike. The time limits of reg (30 minutes), step and powerup_slow (20 minutes each) grew with the
+run time.
+
+On the same netlists (extracted core) the tt figures of the old setting and the new one compare as follows. reg at
+VREF 0.9 V: droop 92.07 against 91.48 mV (0.64 %); start-up, iq, VOUT errors, ripple and overshoot within 0.01 %.
+offset at tt: sigma 1.883 and 2.312 mV with trtol 1, the same to 0.01 % as with trtol 3 (the old setting stopped in
+sample 7). With trtol 3 every other bench at tt (loop, powerup, step at VREF 0.9 V, edges, ota_offset, ota_floor,
+register, stage_delay, window_delay) gave the old setting's figures within 0.35 %. The runs that stopped with the
+old setting (reg and step at tt, VREF 0.6 V, offset at tt, sample 7) have no old figure to compare. reg at tt gives
+0.618 and 0.061 % VOUT error, 88.5 mV droop at VREF 0.6 V and iq 153.2 and 152.7 uA with trtol 1.
+
+At tt, VREF 0.6 V the 15 mA plateau now holds three units with vctrl at 0.264 V, 19 mV above the lower threshold,
+where the residue loop's gain is about 44 dB (0.59 V of vctrl over 3.7 mV), so VOUT sits 3.7 mV under VREF (0.62 %,
+against 2 %). The old comparators added units in bursts, which left vctrl higher and VOUT within 0.03 %.
+
+4.11 Left open after the comparator rework
+------------------------------------------
+
+Step at ss, VREF 0.6 V (extracted core, every node saved from 3.85 us). The bench's base load of 1.1 units parks
+vctrl at 0.2405 V with no unit on. Two microseconds after the 2 us input ramp the lower threshold's servo is still
+settling: vth_lo climbs from 0.177 V at 3.85 us to 0.242 V at 3.94 us and crosses vctrl, so the up edge then lies
+under the load. up adds unit 0, VOUT rises from 0.599 to 0.695 V, dn takes the unit back at 3.97 us, VOUT falls to
+0.564 V and up fires again at 3.985 us. With trtol 3 ngspice stopped at 3.993 us where the lockout's hold node
+entered its Schmitt trigger; with trtol 1 the run passed the bench's former 10-minute limit. The cause is the up
+edge (2.15) together with the servo's settling at ss, not the comparators.
+
+Slow power-up. The project's powerup_slow_off row was judged at ss alone, on the reasoning that the clear detector
+is slowest there. Runs of powerup_slow at tt and ff show the opposite case. At tt the clear detector releases at VIN
+0.756 V, 12.6 us into the 20 us ramp and under VREF 0.9 V, so the loop is in dropout and turns all 16 units on (run
+with the old setting; with trtol 3 the run stops at 12.58 us). At ff no release of the clear is found and 16 units
+come on. At ss no unit comes on and the clear releases at VIN 1.015 V. The row is now judged at every corner and
+stands in the pending list; powerup_slow_load stays at ss, because it counts units, which are smallest there.
 
 5 Drawn core
 ============

@@ -118,7 +118,10 @@ row named here is a row of the sign-off configuration or of the locked limits.
      - serious
      - Schmitt triggers on the detector, the release timer and the lockout, hysteresis in both comparators, an
        estimated route on every inner logic net, the idle code loads parked at vin, and one simulator setting
-       for every bench. The stops after the load steps were an oscillation of the switched loop (W6; design notes 3.6, 4.5, 4.8)
+       for every bench. The stops after the load steps were an oscillation of the switched loop (W6; design notes 3.6, 4.5, 4.8).
+       The stops left at clean decisions came from time steps taken into a regenerative edge; the one setting
+       is now gear, reltol 1e-4, rshunt 1e10 and trtol 1, with the tt figures compared against the old setting
+       in design notes 4.10
      - register at every corner, reg, step
    * - W2
      - VOUT overshot by 49 % at tt, VREF 0.6 V during the input ramp, because the residue turned fully on before
@@ -151,9 +154,12 @@ row named here is a row of the sign-off configuration or of the locked limits.
        from 0.32 to 0.85 V at tt, VREF 0.6 V
      - fatal
      - The up comparator's NMOS lie under its PMOS, the preamp runs at 16 uA and the second stage at 18 uA with a
-       stronger inverter: 4.6 to 7.0 ns extracted, and reg at tt settles at both VREF. The loop latency still
-       exceeds the stage delay at ss and ff, where reg stays pending (design notes 4.8)
-     - ``regulates_tt``, ``iq``, ``vout_error``, ``limit_cycle_15ma``, ``ripple_15ma``
+       stronger inverter: 4.6 to 7.0 ns extracted, and reg at tt settles at both VREF. Each comparator was then
+       resized on its own and its fast nets drawn on Metal5 lanes: the release at 30 mV is 1.75 to 2.44 ns
+       extracted, the loop latency at tt is 3.0 ns against a 4.96 ns stage delay, and reg settles at tt, ss and
+       ff with one unit per request (design notes 4.8, 2.16)
+     - ``regulates_tt``, ``iq``, ``vout_error``, ``droop``, ``limit_cycle_15ma``, ``ripple_15ma``,
+       ``cmp_release_up``, ``cmp_release_dn``, ``step_units``
 
 2 First-step hold-off, reviewed and not built
 =============================================

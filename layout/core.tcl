@@ -5,6 +5,8 @@
 # NMOS rows lie below a channel of Metal3 tracks and PMOS rows above it. Each
 # device pin reaches its net's track on a Metal4 column of its own, so the
 # wiring needs no crossing checks and every track carries exactly one net.
+# The fast nets of a cell skip the channel and join on Metal5 lanes over the
+# inner rows, which keeps their columns short.
 
 set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 set drawn  [expr {[info exists env(CORE_CELLS)] ? $env(CORE_CELLS) : "residue_ota window"}]
@@ -15,6 +17,7 @@ set drawn  [expr {[info exists env(CORE_CELLS)] ? $env(CORE_CELLS) : "residue_ot
 
 set pitch        0.6    ;# Metal4 columns
 set track        0.8    ;# Metal3 tracks
+set lane         2.0    ;# Metal5 lanes of fast nets
 set half         0.15   ;# half width of bars and via pads
 set wire         0.1    ;# half width of tracks and columns
 set cut          0.13   ;# half size of a Via1 to Via4 box
@@ -131,39 +134,39 @@ set window_devices {
   {M88  p  2.4   0.13  1   vth_hi      vth_hi      vin         "upper replica stack" 32 high_stack}
   {M120 n  1.36  40    1   vth_hi      sink_gate   gnd         "upper replica sink"}
   {C9   c  20    20    1   vth_hi      gnd         -           "kickback hold, 0.6 pF"}
-  {M121 p  32    4     8   dn_tail     vbp         vin         "preamp tail, 16 uA"}
-  {M122 p  12    0.5   4   dn_a        vctrl       dn_tail     "preamp pair"}
-  {M123 p  12    0.5   4   dn_b        vth_hi      dn_tail     "preamp pair"}
-  {M124 n  0.44  3.2   1   dn_a        vin         gnd         "triode load, gain about 2"}
-  {M125 n  0.44  3.2   1   dn_b        vin         gnd         "triode load"}
-  {M126 p  36    4     9   dn_tail2    vbp         vin         "second-stage tail, 18 uA"}
-  {M127 p  2     0.5   1   dn_mirror   dn_b        dn_tail2    "second-stage pair"}
-  {M128 p  2     0.5   1   dn_stage2   dn_a        dn_tail2    "second-stage pair"}
-  {M129 n  1.5   2     1   dn_mirror   dn_mirror   gnd         "second-stage mirror"}
-  {M130 n  1.5   2     1   dn_stage2   dn_mirror   gnd         "second-stage mirror"}
-  {M131 n  0.5   0.13  1   dn_tail2    dn_tail2    dn_stage2   "clamp from the tail"}
-  {M132 p  0.5   0.13  1   dn_inv      dn_stage2   vin         "inverter, trip near the mirror voltage"}
-  {M133 n  1     0.13  1   dn_inv      dn_stage2   gnd         "inverter"}
-  {M134 p  1     0.13  1   dn          dn_inv      vin         "output inverter"}
-  {M135 n  0.5   0.13  1   dn          dn_inv      gnd         "output inverter"}
+  {M121 p  40    4     10  dn_tail     vbp         vin         "preamp tail, 20 uA"}
+  {M122 p  24    0.2   8   dn_tail     vctrl       dn_a        "preamp pair, output on the inner strips"}
+  {M123 p  24    0.2   8   dn_tail     vth_hi      dn_b        "preamp pair"}
+  {M124 n  0.36  1.6   1   dn_a        vin         gnd         "triode load, short for little channel charge"}
+  {M125 n  0.36  1.6   1   dn_b        vin         gnd         "triode load"}
+  {M126 p  44    4     11  dn_tail2    vbp         vin         "second-stage tail, 22 uA"}
+  {M127 p  4     0.13  1   dn_mirror   dn_b        dn_tail2    "second-stage pair, weak inversion"}
+  {M128 p  4     0.13  1   dn_stage2   dn_a        dn_tail2    "second-stage pair"}
+  {M129 n  0.75  1     1   dn_mirror   dn_mirror   gnd         "second-stage mirror"}
+  {M130 n  0.75  1     1   dn_stage2   dn_mirror   gnd         "second-stage mirror"}
+  {M131 n  8     0.13  1   dn_tail2    dn_tail2    dn_stage2   "clamp from the tail, rests near the trip"}
+  {M132 p  0.75  0.13  1   dn_inv      dn_stage2   vin         "inverter, trip toward the rest level"}
+  {M133 n  2     0.13  1   dn_inv      dn_stage2   gnd         "inverter"}
+  {M134 p  1.5   0.13  1   dn          dn_inv      vin         "output inverter"}
+  {M135 n  1     0.13  1   dn          dn_inv      gnd         "output inverter"}
   {M136 p  0.4   4     1   dn_hyst     vbp         vin         "hysteresis source, 0.2 uA"}
   {M137 p  0.3   0.13  1   dn_stage2   dn_inv      dn_hyst     "hysteresis switch, on while asserted"}
   {M138 p  0.3   0.13  1   dn_mirror   dn          dn_hyst     "hysteresis switch, on while released"}
-  {M139 p  32    4     8   up_tail     vbp         vin         "preamp tail, 16 uA"}
-  {M140 p  12    0.5   4   up_a        vctrl       up_tail     "preamp pair"}
-  {M141 p  12    0.5   4   up_b        vth_lo      up_tail     "preamp pair"}
-  {M142 n  0.44  3.2   1   up_a        vin         gnd         "triode load, gain about 2"}
-  {M143 n  0.44  3.2   1   up_b        vin         gnd         "triode load"}
-  {M144 p  36    4     9   up_tail2    vbp         vin         "second-stage tail, 18 uA"}
-  {M145 p  2     0.5   1   up_mirror   up_a        up_tail2    "second-stage pair"}
-  {M146 p  2     0.5   1   up_stage2   up_b        up_tail2    "second-stage pair"}
-  {M147 n  1.5   2     1   up_mirror   up_mirror   gnd         "second-stage mirror"}
-  {M148 n  1.5   2     1   up_stage2   up_mirror   gnd         "second-stage mirror"}
-  {M149 n  0.5   0.13  1   up_tail2    up_tail2    up_stage2   "clamp from the tail"}
-  {M150 p  0.5   0.13  1   up_inv      up_stage2   vin         "inverter, trip near the mirror voltage"}
-  {M151 n  1     0.13  1   up_inv      up_stage2   gnd         "inverter"}
-  {M152 p  1     0.13  1   up          up_inv      vin         "output inverter"}
-  {M153 n  0.5   0.13  1   up          up_inv      gnd         "output inverter"}
+  {M139 p  36    4     9   up_tail     vbp         vin         "preamp tail, 18 uA"}
+  {M140 p  24    0.25  8   up_tail     vctrl       up_a        "preamp pair, output on the inner strips"}
+  {M141 p  24    0.25  8   up_tail     vth_lo      up_b        "preamp pair"}
+  {M142 n  0.3   1.6   1   up_a        vin         gnd         "triode load, short for little channel charge"}
+  {M143 n  0.3   1.6   1   up_b        vin         gnd         "triode load"}
+  {M144 p  40    4     10  up_tail2    vbp         vin         "second-stage tail, 20 uA"}
+  {M145 p  4     0.13  1   up_mirror   up_a        up_tail2    "second-stage pair, weak inversion"}
+  {M146 p  4     0.13  1   up_stage2   up_b        up_tail2    "second-stage pair"}
+  {M147 n  0.75  1     1   up_mirror   up_mirror   gnd         "second-stage mirror"}
+  {M148 n  0.75  1     1   up_stage2   up_mirror   gnd         "second-stage mirror"}
+  {M149 n  6     0.13  1   up_tail2    up_tail2    up_stage2   "clamp from the tail, rests near the trip"}
+  {M150 p  0.75  0.13  1   up_inv      up_stage2   vin         "inverter, trip toward the rest level"}
+  {M151 n  1.5   0.13  1   up_inv      up_stage2   gnd         "inverter"}
+  {M152 p  1.5   0.13  1   up          up_inv      vin         "output inverter"}
+  {M153 n  1     0.13  1   up          up_inv      gnd         "output inverter"}
   {M154 p  0.4   4     1   up_hyst     vbp         vin         "hysteresis source, 0.2 uA"}
   {M155 p  0.3   0.13  1   up_stage2   up_inv      up_hyst     "hysteresis switch, on while asserted"}
   {M156 p  0.3   0.13  1   up_mirror   up          up_hyst     "hysteresis switch, on while released"}
@@ -176,11 +179,12 @@ set window_bottom {
   {C1 C4 C5 C7 C9}
 }
 set window_top {
-  {M134 M132 M137 M138 M136 M128 M127 M126 M121 DUMMY:M122 M122 M123 M123 M122 DUMMY:M122
-   DUMMY:M140 M140 M141 M141 M140 DUMMY:M140 M139 M144 M145 M146 M154 M156 M155 M150 M152}
+  {M134 M132 M137 M138 M136 M128 M127 DUMMY:M122 M122 M123 M123 M122 DUMMY:M122 M121 M126
+   DUMMY:M140 M140 M141 M141 M140 DUMMY:M140 M145 M146 M154 M156 M155 M150 M152 M144 M139}
   {M41 M3 M4 M83 M6 M42 M43 M46 M84 M85 M88}
 }
 set window_ports  {vin gnd vout vctrl ibias up dn vbn}
+set window_fast   {up_a up_b up_stage2 up_mirror up_inv up_hyst dn_a dn_b dn_stage2 dn_mirror dn_inv dn_hyst}
 set window_labels {vth_lo vth_hi}
 
 # ----------------------------------------------------------------------------
@@ -299,6 +303,13 @@ proc take_columns {left right wanted} {
     return $chosen
 }
 
+proc spaced {columns} {
+    foreach a [lrange $columns 0 end-1] b [lrange $columns 1 end] {
+        if {$b - $a < 2} {return 0}
+    }
+    return 1
+}
+
 proc release_columns {columns} {
     global used
     foreach column $columns {unset -nocomplain used($column)}
@@ -321,8 +332,8 @@ proc take_stack_columns {left right margin} {
     return $columns
 }
 
-proc place_row {parts start} {
-    global pitch slot_gap cap_gap stack_margin
+proc place_row {parts start {fast_nets {}}} {
+    global pitch slot_gap cap_gap stack_margin used
     set x $start
     set slots {}
     foreach part $parts {
@@ -348,11 +359,28 @@ proc place_row {parts start} {
             set wanted 3
             set gap $slot_gap
         }
-        set width [expr {max($width, ($wanted + 1) * $pitch)}]
+        set fast 0
+        if {$type ne "c"} {
+            foreach net [lrange $part 5 7] {
+                if {$net in $fast_nets} {set fast 1}
+            }
+        }
+        set room [expr {$fast ? 2 * $wanted + 1 : $wanted + 1}]
+        set width [expr {max($width, $room * $pitch)}]
         set columns [take_columns $x [expr {$x + $width}] $wanted]
-        while {$columns eq {}} {
+        while {$columns eq {} || ($fast && ![spaced $columns])} {
+            release_columns $columns
             set width [expr {$width + $pitch}]
             set columns [take_columns $x [expr {$x + $width}] $wanted]
+        }
+
+        # A fast pin keeps the columns beside it empty
+        if {$fast} {
+            lassign $part _ _ _ _ _ drain gate source
+            foreach column $columns net [list $drain $source $gate] {
+                if {$net ni $fast_nets} continue
+                foreach side {-1 1} {set used([expr {$column + $side}]) 1}
+            }
         }
         lappend slots [list $part $x [expr {$x + $width}] $columns]
         set x [expr {$x + $width + $gap}]
@@ -392,6 +420,61 @@ proc assign_tracks {pins} {
         dict set tracks $net [list $chosen $left $right]
     }
     return [list $tracks [llength $ends]]
+}
+
+# Fast nets stay out of the channel. The pins of each side join on a Metal5
+# lane over the inner row, just inside its source and drain straps, and the
+# top pin nearest the bottom pins carries the net across. Lanes of a side are
+# packed left edge first from the row edge. Returns, for each net, the lane
+# and span of each side and the crossing column.
+proc assign_lanes {pins nets} {
+    global pitch
+    set lanes {}
+    set spans {top {} bottom {}}
+    foreach net $nets {
+        set columns {top {} bottom {}}
+        foreach pin [dict get $pins $net] {
+            lassign $pin column side
+            dict lappend columns $side $column
+        }
+        set top [dict get $columns top]
+        set bottom [dict get $columns bottom]
+        if {[llength $top] > 0 && [llength $bottom] > 0} {
+            set centre [expr {([tcl::mathfunc::min {*}$bottom] + [tcl::mathfunc::max {*}$bottom]) / 2.0}]
+            set cross [lindex [lsort -command [list nearer $centre] $top] 0]
+            dict set lanes $net cross $cross
+            dict lappend columns bottom $cross
+        }
+        foreach side {top bottom} {
+            set list [dict get $columns $side]
+            if {[llength $list] == 0} continue
+            set left  [expr {[tcl::mathfunc::min {*}$list] * $pitch}]
+            set right [expr {[tcl::mathfunc::max {*}$list] * $pitch}]
+            dict lappend spans $side [list $net $left $right]
+        }
+    }
+    foreach side {top bottom} {
+        set ends {}
+        foreach span [lsort -real -index 1 [dict get $spans $side]] {
+            lassign $span net left right
+            set chosen -1
+            for {set k 0} {$k < [llength $ends]} {incr k} {
+                if {[lindex $ends $k] + 2 * $pitch <= $left} {set chosen $k; break}
+            }
+            if {$chosen < 0} {
+                set chosen [llength $ends]
+                lappend ends $right
+            } else {
+                lset ends $chosen $right
+            }
+            dict set lanes $net $side [list $chosen $left $right]
+        }
+    }
+    return $lanes
+}
+
+proc nearer {centre a b} {
+    return [expr {abs($a - $centre) < abs($b - $centre) ? -1 : 1}]
 }
 
 # ----------------------------------------------------------------------------
@@ -445,8 +528,9 @@ proc draw_mos {slot base direction} {
         via 1 $xi $bar
     }
 
-    # Gate strap out to its column
-    lassign $columns dcol gcol scol
+    # Gate strap out to its column. The source column lies between the drain
+    # and gate columns, so the Metal4 of a gate never runs beside its own drain.
+    lassign $columns dcol scol gcol
     set gy [expr {$near + $direction * ($wf + $gate_row)}]
     set gx [expr {$gcol * $pitch}]
     if {$strap} {
@@ -614,8 +698,8 @@ proc draw_part {slot base direction edge} {
 # Rows are listed from the channel outward. Pins of outer rows climb on their
 # own columns across the inner rows.
 proc draw_cell {cell} {
-    global ${cell}_devices ${cell}_bottom ${cell}_top ${cell}_ports ${cell}_labels
-    global pitch track half wire used output
+    global ${cell}_devices ${cell}_bottom ${cell}_top ${cell}_ports ${cell}_labels ${cell}_fast
+    global pitch track lane half wire used output
     array unset used
     set devices [set ${cell}_devices]
 
@@ -628,6 +712,7 @@ proc draw_cell {cell} {
     }
 
     # Columns: top rows first, then bottom rows around them
+    set fast_nets [expr {[info exists ${cell}_fast] ? [set ${cell}_fast] : {}}]
     set names [concat {*}[set ${cell}_top] {*}[set ${cell}_bottom]]
     set tap(top)    [take_columns -0.6 2.4 1]
     set tap(bottom) [take_columns -0.6 2.4 1]
@@ -636,7 +721,7 @@ proc draw_cell {cell} {
         set rows($side) {}
         foreach row [set ${cell}_$side] {
             set parts [expand_row $devices $row $names]
-            lassign [place_row $parts 3.0] slots end
+            lassign [place_row $parts 3.0 $fast_nets] slots end
             lappend rows($side) [list $slots $end [row_height $parts]]
             set width [expr {max($width, $end)}]
         }
@@ -654,6 +739,10 @@ proc draw_cell {cell} {
                 if {$type eq "c"} {
                     dict lappend pins $drain [list $c2 $side]
                     dict lappend pins $gate  [list $c1 $side]
+                } elseif {$type eq "n" || $type eq "p"} {
+                    dict lappend pins $drain  [list $c1 $side]
+                    dict lappend pins $source [list $c2 $side]
+                    dict lappend pins $gate   [list $c3 $side]
                 } else {
                     dict lappend pins $drain  [list $c1 $side]
                     dict lappend pins $gate   [list $c2 $side]
@@ -662,6 +751,9 @@ proc draw_cell {cell} {
             }
         }
     }
+    set lanes [assign_lanes $pins $fast_nets]
+    set lane_pins [dict filter $pins key {*}$fast_nets]
+    set pins [dict remove $pins {*}$fast_nets]
     lassign [assign_tracks $pins] tracks count
     set channel [expr {[lindex $rows(bottom) 0 2] + 0.6}]
     set ceiling [expr {$channel + ($count + 1) * $track + 0.6}]
@@ -674,6 +766,7 @@ proc draw_cell {cell} {
         lassign $row slots end height
         if {[llength $bases] > 0} {set base [expr {$base - 1.0 - $height}]}
         lappend bases $base
+        if {![info exists inner(bottom)]} {set inner(bottom) $base}
         if {[lindex $slots 0 0 1] ne "c"} {draw_tap n $end $base}
         foreach slot $slots {
             foreach pin [draw_part $slot $base 1 [expr {$base + $height}]] {
@@ -691,6 +784,7 @@ proc draw_cell {cell} {
         lassign $row slots end height
         set base [expr {$base + $height}]
         lappend bases $base
+        if {![info exists inner(top)]} {set inner(top) $base}
         draw_tap p $end $base
         foreach slot $slots {
             foreach pin [draw_part $slot $base -1 0] {
@@ -720,6 +814,58 @@ proc draw_cell {cell} {
             rect metal4 [expr {$x - $wire}] [expr {min($from, $y)}] [expr {$x + $wire}] [expr {max($from, $y)}]
         }
         dict set track_y $net $y
+    }
+
+    # Lanes of the fast nets
+    set reach_top    [expr {$inner(top) - 2.6}]
+    set reach_bottom [expr {$inner(bottom) + 2.6}]
+    foreach net [dict keys $lanes] {
+        set lane_y {}
+        foreach side {top bottom} {
+            if {![dict exists $lanes $net $side]} continue
+            lassign [dict get $lanes $net $side] index left right
+            if {$side eq "top"} {
+                set y [expr {$inner(top) - 2.6 - $index * $lane}]
+                set reach_top [expr {min($reach_top, $y)}]
+            } else {
+                set y [expr {$inner(bottom) + 2.6 + $index * $lane}]
+                set reach_bottom [expr {max($reach_bottom, $y)}]
+            }
+            dict set lane_y $side $y
+            rect metal5 [expr {$left - 0.25}] [expr {$y - 0.15}] [expr {$right + 0.25}] [expr {$y + 0.15}]
+        }
+        set reach {}
+        foreach pin [dict get $lane_pins $net] {
+            lassign $pin column side
+            dict set reach $column [list [dict get $ends $column] [dict get $lane_y $side]]
+        }
+        if {[dict exists $lanes $net cross]} {
+            set column [dict get $lanes $net cross]
+            dict set reach $column [list [dict get $ends $column] [dict get $lane_y top] [dict get $lane_y bottom]]
+        }
+        foreach column [dict keys $reach] {
+            set x [expr {$column * $pitch}]
+            set ys [dict get $reach $column]
+            foreach end $ys {
+                rect metal4 [expr {$x - $half}] [expr {$end - 0.25}] [expr {$x + $half}] [expr {$end + 0.25}]
+            }
+            rect metal4 [expr {$x - $wire}] [tcl::mathfunc::min {*}$ys] [expr {$x + $wire}] [tcl::mathfunc::max {*}$ys]
+
+            # Pads closer than a space apart are joined, so no notch opens between them
+            set sorted [lsort -real $ys]
+            foreach low [lrange $sorted 0 end-1] high [lrange $sorted 1 end] {
+                if {$high - $low < 1.0} {
+                    rect metal4 [expr {$x - $half}] $low [expr {$x + $half}] $high
+                }
+            }
+            foreach end [lrange $ys 1 end] {
+                via 4 $x $end
+                rect metal5 [expr {$x - 0.2}] [expr {$end - 0.2}] [expr {$x + 0.2}] [expr {$end + 0.2}]
+            }
+        }
+    }
+    if {$reach_top - $reach_bottom < $lane} {
+        error "$cell: the top and bottom lanes of the fast nets meet"
     }
 
     # Ports in the schematic's order, then probed nets

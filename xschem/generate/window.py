@@ -8,12 +8,16 @@ STACK = 32
 params = dict(
     unit_w="0.4u", low_w="1.2u", high_w="2.4u",
     sink_unit_w="2u", sink_low_w="2.68u", sink_high_w="1.36u", sink_l="20u", sink_high_l="40u",
-    tail1_w="32u", tail1_ng=8, in1_w="12u", in1_l="0.5u", in1_ng=4, load_w="0.44u", load_l="3.2u",
-    tail2_w="36u", tail2_ng=9, in2_w="2u", in2_l="0.5u", mirror_w="1.5u", mirror_l="2u",
-    inv1_pw="0.5u", inv1_pl="0.13u", inv1_nw="1u", inv2_pw="1u", inv2_nw="0.5u",
+    in1_w="24u", in1_ng=8, load_l="1.6u", in2_w="4u", in2_l="0.13u", mirror_w="0.75u", mirror_l="1u",
+    inv1_pw="0.75u", inv1_pl="0.13u", inv2_pw="1.5u", inv2_nw="1u",
     hyst_w="0.4u", hyst_l="4u", switch_w="0.3u", switch_l="0.13u", low_miller="8u",
     shift_w="2u", shift_l="2u", shift_sink_w="1u", shift_sink_l="13u", servo_w="2u", servo_l="2u",
     unit_load_w="0.5u", unit_load_l="8u", low_load_w="1u", low_load_l="2u",
+    # dn_ and up_ keys size that comparator alone
+    dn_tail1_w="40u", dn_tail1_ng=10, dn_in1_l="0.2u", dn_load_w="0.36u", dn_tail2_w="44u", dn_tail2_ng=11,
+    dn_clamp_w="8u", dn_inv1_nw="2u",
+    up_tail1_w="36u", up_tail1_ng=9, up_in1_l="0.25u", up_load_w="0.3u", up_tail2_w="40u", up_tail2_ng=10,
+    up_clamp_w="6u", up_inv1_nw="1.5u",
 )
 HERE = os.path.dirname(os.path.abspath(__file__))
 OUTPUT = os.path.join(HERE, "..", "window.sch") if os.path.basename(HERE) == "generate" else os.path.join(HERE, "window.sch")
@@ -149,29 +153,32 @@ cap("cap_cmim", 1500, 1800, "vth_hi", "gnd", w="20u", l="20u", note="absorbs com
 
 
 def comparator(x, y, reference, output, prefix, asserting_low):
-    p = params
+    p = {**params, **{key[3:]: value for key, value in params.items() if key.startswith(prefix + "_")}}
     tail, vctrl_drain, reference_drain = f"{prefix}_tail", f"{prefix}_a", f"{prefix}_b"
     second_tail, mirror, second, buffer = f"{prefix}_tail2", f"{prefix}_mirror", f"{prefix}_stage2", f"{prefix}_inv"
     # stage2 output device takes the preamp side that falls when the output asserts
     falling, rising = (vctrl_drain, reference_drain) if asserting_low == "a" else (reference_drain, vctrl_drain)
 
-    mos("pmos", x, y, tail, "vbp", "vin", "vin", p["tail1_w"], "4u", ng=p["tail1_ng"], note="preamp tail 16 uA: drives the drawn wiring in about 1 ns")
+    mos("pmos", x, y, tail, "vbp", "vin", "vin", p["tail1_w"], "4u", ng=p["tail1_ng"],
+        note=f"preamp tail {2 * p['tail1_ng']} uA")
     mos("pmos", x, y + 150, vctrl_drain, "vctrl", tail, "vin", p["in1_w"], p["in1_l"], ng=p["in1_ng"],
-        note="input pair: 6 um2 each for offset, weak inversion")
+        note="input pair: about 5 um2 for offset, short for a low Vgs under the dn tail")
     mos("pmos", x + 160, y + 150, reference_drain, reference, tail, "vin", p["in1_w"], p["in1_l"], ng=p["in1_ng"])
     mos("nmos", x, y + 300, vctrl_drain, "vin", "gnd", "gnd", p["load_w"], p["load_l"],
-        note="triode load: 0.44u wide, twice the width for twice the preamp current at the same gain; width spread under 1%")
+        note="triode load: short, its own channel charge slowed the preamp")
     mos("nmos", x + 160, y + 300, reference_drain, "vin", "gnd", "gnd", p["load_w"], p["load_l"])
 
-    mos("pmos", x + 360, y, second_tail, "vbp", "vin", "vin", p["tail2_w"], "4u", ng=p["tail2_ng"], note="second tail 18 uA: slews the drawn stage-2 node")
-    mos("pmos", x + 360, y + 150, mirror, rising, second_tail, "vin", p["in2_w"], p["in2_l"], note="second pair: 1 um2, offset divided by the preamp gain")
+    mos("pmos", x + 360, y, second_tail, "vbp", "vin", "vin", p["tail2_w"], "4u", ng=p["tail2_ng"],
+        note=f"second tail {2 * p['tail2_ng']} uA")
+    mos("pmos", x + 360, y + 150, mirror, rising, second_tail, "vin", p["in2_w"], p["in2_l"],
+        note="second pair: weak inversion for gm, narrow against Miller charge on the preamp")
     mos("pmos", x + 520, y + 150, second, falling, second_tail, "vin", p["in2_w"], p["in2_l"])
-    mos("nmos", x + 360, y + 300, mirror, mirror, "gnd", "gnd", p["mirror_w"], p["mirror_l"], note="mirror load: long, strong inversion, low gm for offset")
+    mos("nmos", x + 360, y + 300, mirror, mirror, "gnd", "gnd", p["mirror_w"], p["mirror_l"], note="mirror load: strong inversion, low gm for offset")
     mos("nmos", x + 520, y + 300, second, mirror, "gnd", "gnd", p["mirror_w"], p["mirror_l"])
 
-    mos("nmos", x + 520, y + 450, second_tail, second_tail, second, "gnd", "0.5u", "0.13u",
-        note="clamp: stage2 rests a Vgs below tail2, not at gnd, so it swings less")
-    mos("pmos", x + 720, y + 150, buffer, second, "vin", "vin", p["inv1_pw"], p["inv1_pl"], note="trip near the mirror voltage, drives the drawn wiring")
+    mos("nmos", x + 520, y + 450, second_tail, second_tail, second, "gnd", p["clamp_w"], "0.13u",
+        note="clamp: stage2 rests a Vgs below tail2, wide to rest near the inverter trip")
+    mos("pmos", x + 720, y + 150, buffer, second, "vin", "vin", p["inv1_pw"], p["inv1_pl"], note="trip below the mirror voltage, toward the low rest level")
     mos("nmos", x + 720, y + 300, buffer, second, "gnd", "gnd", p["inv1_nw"], "0.13u")
     mos("pmos", x + 880, y + 150, output, buffer, "vin", "vin", p["inv2_pw"], "0.13u", note="drives 10 fF")
     mos("nmos", x + 880, y + 300, output, buffer, "gnd", "gnd", p["inv2_nw"], "0.13u")
