@@ -656,8 +656,11 @@ vctrl at 0.2405 V with no unit on. Two microseconds after the 2 us input ramp th
 settling: vth_lo climbs from 0.177 V at 3.85 us to 0.242 V at 3.94 us and crosses vctrl, so the up edge then lies
 under the load. up adds unit 0, VOUT rises from 0.599 to 0.695 V, dn takes the unit back at 3.97 us, VOUT falls to
 0.564 V and up fires again at 3.985 us. With trtol 3 ngspice stopped at 3.993 us where the lockout's hold node
-entered its Schmitt trigger; with trtol 1 the run passed the bench's former 10-minute limit. The cause is the up
-edge (2.15) together with the servo's settling at ss, not the comparators.
+entered its Schmitt trigger. With trtol 1 (CI run of commit de2b09b, 16 minutes) the run goes on: unit 0 cycles on
+and off, twice with a second unit, from 3.61 to 4.26 us with VOUT between 0.558 and 0.866 V, then the loop rests at
+0 units, and the half-unit step at 5 us moves 1 unit with no reverse step and a loop latency of 4.0 ns. The step
+rows are met at every corner, but no row judges that cycle, which stands in the pending list as settling_cycle. The
+cause is the up edge (2.15) together with the servo's settling at ss, not the comparators.
 
 Slow power-up. The project's powerup_slow_off row was judged at ss alone, on the reasoning that the clear detector
 is slowest there. Runs of powerup_slow at tt and ff show the opposite case. At tt the clear detector releases at VIN
