@@ -316,9 +316,10 @@ comparator's devices together with its long tails at the row ends) and runs the 
 stage, mirror, inverter and hysteresis nodes) on Metal5 lanes over the inner rows instead of down to the Metal3
 channel, with the Metal4 columns beside each fast pin left empty. DRC and LVS are clean.
 
-Extracted window, window_delay at 30 mV: assertion 1.87 to 2.12 ns and release 1.75 to 2.44 ns over tt, ss and ff
-and both VREF, against 4.6 to 7.0 ns before. Offset sigma (offset, 30 samples): upper 1.88, 1.79 and 2.21 mV, lower
-2.31, 2.03 and 2.55 mV at tt, ss and ff (tt with the setting of 4.10, ss and ff before it). The window draws
+Extracted window, window_delay at 30 mV, setting before 4.10: assertion 1.87 to 2.12 ns and release 1.75 to 2.44 ns
+over tt, ss and ff and both VREF, against 4.6 to 7.0 ns before (release 1.75 to 2.46 ns with trtol 1, CI run of
+commit de2b09b). Offset sigma (offset, 30 samples): upper 1.88, 1.79 and 2.21 mV, lower
+2.31, 2.03 and 2.55 mV at tt, ss and ff (CI run of commit de2b09b; the same at ss and ff before 4.10). The window draws
 100.7 uA at tt against 86.8 uA. Rows cmp_release_up and cmp_release_dn now hold each release at or under 3 ns at
 every corner and VREF: half of the 6 ns stage delay row, leaving the rest for vctrl's return and the controller.
 
@@ -636,13 +637,13 @@ setting for every bench is now gear, reltol 1e-4, rshunt 1e10 and trtol 1, in si
 signoff/core.toml alike. The time limits of reg (30 minutes), step and powerup_slow (20 minutes each) grew with the
 run time.
 
-On the same netlists (extracted core) the tt figures of the old setting and the new one compare as follows. reg at
-VREF 0.9 V: droop 92.07 against 91.48 mV (0.64 %); start-up, iq, VOUT errors, ripple and overshoot within 0.01 %.
-offset at tt: sigma 1.883 and 2.312 mV with trtol 1, the same to 0.01 % as with trtol 3 (the old setting stopped in
-sample 7). With trtol 3 every other bench at tt (loop, powerup, step at VREF 0.9 V, edges, ota_offset, ota_floor,
-register, stage_delay, window_delay) gave the old setting's figures within 0.35 %. The runs that stopped with the
-old setting (reg and step at tt, VREF 0.6 V, offset at tt, sample 7) have no old figure to compare. reg at tt gives
-0.618 and 0.061 % VOUT error, 88.5 mV droop at VREF 0.6 V and iq 153.2 and 152.7 uA with trtol 1.
+On the same netlists (extracted core) every tt figure of the new setting (CI run of commit de2b09b) lies within
+0.64 % of the old setting's (runs outside CI on the same netlists): droop at VREF 0.9 V 92.07 against 91.48 mV (0.64 %),
+comparator release 1.81 to 1.92 against 1.80 to 1.91 ns (at most 0.45 %), lockout 22.571 against 22.546 ns, stage
+delay 4.964 against 4.962 ns, and start-up, iq, VOUT errors, ripple, phase margins, edges, OTA offset, power-up and
+the step at VREF 0.9 V within 0.05 %. The runs that stopped with the old setting (reg and step at tt, VREF 0.6 V,
+offset at tt, sample 7) have no old figure to compare. With trtol 1 reg at tt gives 0.618 and 0.061 % VOUT error,
+88.5 mV droop at VREF 0.6 V and iq 153.2 and 152.7 uA, and the offset sigma at tt is 1.883 and 2.312 mV.
 
 At tt, VREF 0.6 V the 15 mA plateau now holds three units with vctrl at 0.264 V, 19 mV above the lower threshold,
 where the residue loop's gain is about 44 dB (0.59 V of vctrl over 3.7 mV), so VOUT sits 3.7 mV under VREF (0.62 %,

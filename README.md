@@ -27,19 +27,20 @@ Inside the window nothing switches, so there is no clock and no limit cycle at s
 The whole regulator is drawn as transistors and simulated in ngspice. The core (residue_ota with the residue PMOS,
 and window) is drawn by `layout/core.tcl` in Magic, passes the kit's DRC with no error and matches its schematic
 in LVS, and every regulator bench simulates its extraction. The pass array, the shift register and the controller
-stay schematic. The regulator settles after the 0 to 15 mA step at tt, and at ss with VREF 0.9 V. At ff, and at ss
-with VREF 0.6 V, the switched loop's latency (7.6 ns at tt against a 4.6 ns stage delay) lets one request move two
-units, and those runs do not finish (design notes 4.8 and 4.9). The Python model and its yield, the Ahuja fault and the datasheet are not built yet. Every row that is
-not met, and every part that is not built, is listed in `signoff/pending`, which CI prints.
+stay schematic. The regulator settles after the 0 to 15 mA step at tt, ss and ff and both VREF with one unit per
+request: each window comparator releases in 1.75 to 2.46 ns on the extracted window, and the loop latency is 3.0 ns
+at tt against a stage delay of 4.96 ns (design notes 2.16, 4.9). Every bench runs with one simulator setting (gear,
+reltol 1e-4, rshunt 1e10, trtol 1; design notes 4.10). Still open: the window's up edge, the slow power-up at tt and
+ff, a unit cycling before the step at ss with VREF 0.6 V, the Python model and its yield, the Ahuja fault and the
+datasheet. Every row that is not met, and every part that is not built, is listed in `signoff/pending`, which CI
+prints.
 
 ## 2 Results
 
-The figures come from `.ci/run` in a fresh clone of commit 3e100df (2026-12-21, 8 cores, empty HOME), which runs
-`signoff run` on signoff/core.toml and signoff/lovtrak.toml. Every figure matches the sign-off runs on commit 056e7fe
-except the register rows, whose benches now hold vbn on 0.6 pF (design notes 3.10). Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C).
-"Extracted" marks a figure simulated on the extraction of the drawn core, with the pass array, register and
-controller as schematics. "stop" marks a run in which ngspice stopped with a time step too small, and "limit" a
-run that passed its bench's time limit, before the figure was taken.
+The figures come from `.ci/run` in a fresh clone of commit de2b09b (2026-12-21, 8 cores, empty HOME), which runs
+`signoff run` on signoff/core.toml and signoff/lovtrak.toml. Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and
+ff (1.32 V, 125 C). "Extracted" marks a figure simulated on the extraction of the drawn core, with the pass array,
+register and controller as schematics.
 
 The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 
@@ -47,45 +48,46 @@ The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 |---|---|---|---|---|---|
 | DRC errors, residue_ota / window | 0 | 0 / 0 | | | layout |
 | LVS | match | match / match | | | layout |
-| Area, residue_ota / window | printed | 25766 / 19573 um2 | | | layout |
-| Phase margin, 0.5 to 15 mA, VREF 0.6 / 0.9 V (loop) | 45 deg | 61.3 / 73.4 | 60.6 / 63.9 | 78.0 / 74.0 | extracted |
-| Comparator offset sigma, upper edge (offset, 30 samples) | 5 mV | 1.72 | 1.75 | 1.70 | extracted |
-| Comparator offset sigma, lower edge (offset, 30 samples) | 5 mV | 1.88 | 1.82 | 1.88 | extracted |
+| Area, residue_ota / window | printed | 25933 / 25383 um2 | | | layout |
+| Phase margin, 0.5 to 15 mA, VREF 0.6 / 0.9 V (loop) | 45 deg | 61.4 / 73.5 | 60.7 / 64.1 | 78.1 / 74.0 | extracted |
+| Comparator offset sigma, upper edge (offset, 30 samples) | 5 mV | 1.88 | 1.79 | 2.21 | extracted |
+| Comparator offset sigma, lower edge (offset, 30 samples) | 5 mV | 2.31 | 2.03 | 2.55 | extracted |
 | Fault fault_pair_swap | caught | caught by LVS of residue_ota | | | layout |
-| Fault fault_cmp_length (cmp_hi_offset) | caught | 5.74 to 6.08 mV at the three corners | | | extracted |
+| Fault fault_cmp_length (cmp_hi_offset) | caught | 4.49 to 5.27 mV over the three corners, 5.27 at ff | | | extracted |
 
-The regulator is judged by `signoff/lovtrak.toml` on the extracted core; that run ended SIGNOFF OPEN, with every
-row that failed listed in `signoff/pending`. Figures are VREF 0.6 / 0.9 V where two are given.
+The regulator is judged by `signoff/lovtrak.toml` on the extracted core. Figures are VREF 0.6 / 0.9 V where two
+are given.
 
 | Row (bench) | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| VOUT error at 0.5, 5 and 15 mA (reg) | 2 % | 0.022 / 0.061 | stop 6.27 us / 0.042 | stop 6.23 us / limit | extracted |
-| Droop, 0 to 15 mA in 100 ns (reg) | 120 mV | 85.0 / 89.3 | stop / 118.4 | stop / limit | extracted |
-| Ripple at 5 mA (reg) | 10 mV | 0.0007 / 0.0004 | stop / 0.0001 | stop / limit | extracted |
-| Switchings at 5 mA and at 15 mA (reg) | 0 | 0 / 0 | stop / 0 | stop / limit | extracted |
-| Start-up (reg) | 10 us | 3.01 / 3.06 | stop / 4.49 | stop / limit | extracted |
-| Start-up overshoot (reg) | 5 % | 0.018 / 0.016 | stop / 0.002 | stop / limit | extracted |
-| VOUT error at no load (reg) | 1 % | 0.018 / 0.016 | stop / 0.158 | stop / limit | extracted |
-| Quiescent current (reg) | 160 uA | 138.1 / 137.5 | | | extracted |
-| Phase margin, 0.5 to 15 mA (loop) | 45 deg | 61.3 / 73.4 | 60.6 / 63.9 | 78.0 / 74.0 | extracted |
-| Phase margin at no load (loop) | 45 deg | 80.7 / 77.0 | 83.7 / 80.2 | 69.1 / 65.2 | extracted |
-| Units moved by a half-unit step (step) | 1 | stop 5.54 us / stop 5.22 us | stop 4.00 us / limit | stop 5.09 us / 1 | extracted |
+| VOUT error at 0.5, 5 and 15 mA (reg) | 2 % | 0.618 / 0.061 | 0.027 / 0.064 | 0.547 / 0.256 | extracted |
+| Droop, 0 to 15 mA in 100 ns (reg; the row is at VREF 0.9 V) | 120 mV | 88.5 / 92.1 | 129.5 / 95.2 | 121.7 / 119.3 | extracted |
+| Ripple at 5 mA (reg) | 10 mV | 0.0008 / 0.0004 | 0.0035 / 0.0004 | 0.0001 / 0.0002 | extracted |
+| Switchings at 5 mA and at 15 mA (reg) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted |
+| Start-up (reg) | 10 us | 2.99 / 3.04 | 4.46 / 4.47 | 2.26 / 1.80 | extracted |
+| Start-up overshoot (reg) | 5 % | 0.020 / 0.018 | 0 / 0.003 | 4.05 / 1.79 | extracted |
+| VOUT error at no load (reg) | 1 % | 0.020 / 0.018 | 0.172 / 0.126 | 0.432 / 0.201 | extracted |
+| Quiescent current (reg) | 160 uA | 153.2 / 152.7 | | | extracted |
+| Phase margin, 0.5 to 15 mA (loop) | 45 deg | 61.4 / 73.5 | 60.7 / 64.1 | 78.1 / 74.0 | extracted |
+| Phase margin at no load (loop) | 45 deg | 80.5 / 76.7 | 83.5 / 80.0 | 69.0 / 65.1 | extracted |
+| Units moved by a half-unit step / reverse steps (step) | 1 / 0 | 1 / 0 both VREF | 1 / 0 both VREF | 1 / 0 both VREF | extracted |
+| Loop latency in the step (step, printed) | | 2.99 / 3.00 ns | 4.00 / 4.90 ns | 1.67 / 2.21 ns | extracted |
+| Comparator release at 30 mV, up / dn (window_delay) | 3 ns | 1.92 / 1.84 | 2.46 / 2.37 | 1.79 / 1.79 | extracted |
 | Units on during a 2 us ramp (powerup, 10 samples a corner) | 0 | 0 | 0 | 0 | extracted |
-| Units on during a 20 us ramp / after 5 mA (powerup_slow, VREF 0.9 V) | 0 / 3 | | 0 / 3 | | extracted |
-| Stage delay at code 10 (register) | 6 ns | 4.96 | 5.92 | 4.84 | schematic |
-| Lockout (register) | 15 to 30 ns | 22.5 | 24.2 | 21.7 | schematic |
+| Units on during a 20 us ramp (powerup_slow, VREF 0.9 V) | 0 | 16 (pending) | 0 | 16 (pending) | extracted |
+| Units after 5 mA following the 20 us ramp (powerup_slow, VREF 0.9 V) | 3 | | 4 | | extracted |
+| Stage delay at code 10 (register) | 6 ns | 4.96 | 5.94 | 4.84 | schematic |
+| Lockout (register) | 15 to 30 ns | 22.6 | 24.2 | 21.8 | schematic |
 | Residue at the vctrl floor (ota_floor) | 2.3 units | | 2.53 / 2.69 | | extracted |
-| OTA offset, 3 sigma (ota_offset, 30 samples, VREF 0.6 V) | 6 mV | -4.54 to 2.06 over the three corners | | | extracted |
-| dn edge / up edge, all corners and VREF (edges, 60 samples) | 0.15 to 0.3 / 1.5 to 1.6 units | 0.193 to 0.276 / 1.371 to 1.684, 31 outside | | | extracted |
+| OTA offset, 3 sigma (ota_offset, 30 samples, VREF 0.6 V) | 6 mV | -2.11 to 2.24 | -2.15 to 2.08 | -4.13 to 0.09 | extracted |
+| dn edge / up edge, all corners and VREF (edges, 60 samples) | 0.15 to 0.3 / 1.5 to 1.6 units | 0.205 to 0.293 / 1.415 to 1.659, 32 outside (pending) | | | extracted |
 
-The comparator delay for a 30 mV overdrive step (window_delay bench, run outside the configuration) is 4.6 to 7.0
-ns on the extracted window over the three corners and both VREF, against 8.6 to 14.0 ns before the comparators
-were reworked (design notes 4.8). In the regulator the switched loop's latency is 7.6 ns at tt, VREF 0.9 V against
-a stage delay of 4.6 ns, measured on a window placement trial that was not taken (design notes 4.9). The planted
-fault fault_clear is caught by register_fill (0 units at every corner). The `.ci/run` of commit 3e100df ended with
-core SIGNOFF PASS and lovtrak SIGNOFF OPEN (18 of 32 rows met, every other row on `signoff/pending`), exited with
-status 0 and took 4927 s against a target of 30 minutes, while a comparator sizing trial beside it held two of
-the eight cores. The fresh-clone run of commit 83a6419 without that load took 3064 s.
+The release figures are the worst of both VREF. The planted fault fault_clear is caught by register_fill. The
+`.ci/run` of commit de2b09b ended with core SIGNOFF PASS and lovtrak SIGNOFF FAIL, exit status 2, after 4888 s
+against a target of 30 minutes: every row passed or stood on the pending list, but the pending rows step_units and
+step_reverse had nothing left under them, because the step at ss, VREF 0.6 V now finishes. Commit e839be8 takes
+them off the list and lists the unit cycling before that step as settling_cycle. On commit e839be8 `signoff run
+signoff/lovtrak.toml` was rerun in a fresh clone (26 measurement tests passed, 30 of 34 rows met, the other four on the list, fault_clear caught, SIGNOFF OPEN, exit status 0, 3623 s); the core's inputs are the same as in de2b09b.
 
 ## 3 Use
 
