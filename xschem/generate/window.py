@@ -160,7 +160,7 @@ def comparator(x, y, reference, output, prefix, asserting_low):
     falling, rising = (vctrl_drain, reference_drain) if asserting_low == "a" else (reference_drain, vctrl_drain)
 
     mos("pmos", x, y, tail, "vbp", "vin", "vin", p["tail1_w"], "4u", ng=p["tail1_ng"],
-        note=f"preamp tail {2 * p['tail1_ng']} uA")
+        note=f"preamp tail {2 * p['tail1_ng']} uA: slews the preamp outputs out of saturation in under 1 ns")
     mos("pmos", x, y + 150, vctrl_drain, "vctrl", tail, "vin", p["in1_w"], p["in1_l"], ng=p["in1_ng"],
         note="input pair: about 5 um2 for offset, short for a low Vgs under the dn tail")
     mos("pmos", x + 160, y + 150, reference_drain, reference, tail, "vin", p["in1_w"], p["in1_l"], ng=p["in1_ng"])
@@ -169,7 +169,7 @@ def comparator(x, y, reference, output, prefix, asserting_low):
     mos("nmos", x + 160, y + 300, reference_drain, "vin", "gnd", "gnd", p["load_w"], p["load_l"])
 
     mos("pmos", x + 360, y, second_tail, "vbp", "vin", "vin", p["tail2_w"], "4u", ng=p["tail2_ng"],
-        note=f"second tail {2 * p['tail2_ng']} uA")
+        note=f"second tail {2 * p['tail2_ng']} uA: slews the drawn stage-2 node, release under 2.5 ns")
     mos("pmos", x + 360, y + 150, mirror, rising, second_tail, "vin", p["in2_w"], p["in2_l"],
         note="second pair: weak inversion for gm, narrow against Miller charge on the preamp")
     mos("pmos", x + 520, y + 150, second, falling, second_tail, "vin", p["in2_w"], p["in2_l"])
