@@ -162,6 +162,48 @@ def units_ever_on(time, gates, vin, vin_floor, start=None, stop=None):
     return count, float(min(margins))
 
 
+def release(time, clear, vin, vin_floor):
+    """Index of the sample at which the clear releases for good.
+
+    The clear must have been asserted (above VIN/2 with VIN above vin_floor)
+    before it falls below VIN/2 and stays there to the end of the run.
+    """
+    low = clear < 0.5 * vin
+    asserted = ~low & (vin > vin_floor)
+    if not np.any(asserted):
+        raise MeasureError(f"the clear is never asserted with VIN above {vin_floor} V")
+    if not low[-1]:
+        raise MeasureError("the clear is still asserted at the end of the run")
+    last_high = int(np.nonzero(~low)[0][-1])
+    if last_high < int(np.nonzero(asserted)[0][0]):
+        raise MeasureError("the clear never releases after it is asserted")
+    return last_high + 1
+
+
+def excursion_pct(time, vout, vref, band_pct, stop):
+    """Largest |VOUT - VREF| from the first entry into the band to stop, in percent of VREF."""
+    if vref <= 0:
+        raise MeasureError(f"reference {vref} V is not positive")
+    mask = time <= stop
+    if np.count_nonzero(mask) < 2 or time[-1] < stop:
+        raise MeasureError(f"run ends before {stop}")
+    t, v = time[mask], vout[mask]
+    inside = np.nonzero(np.abs(v - vref) <= band_pct / 100.0 * vref)[0]
+    if inside.size == 0:
+        raise MeasureError(f"VOUT never enters the {band_pct} % band before {stop}")
+    return float(100.0 * np.max(np.abs(v[inside[0]:] - vref)) / vref)
+
+
+def turn_offs(time, gates, vin, start, stop):
+    """Units switched off (gate rising through VIN/2) from start to stop, summed over every gate."""
+    mask = _span(time, start, stop)
+    count = 0
+    for gate in gates:
+        on = gate[mask] < 0.5 * vin[mask]
+        count += int(np.count_nonzero(on[:-1] & ~on[1:]))
+    return count
+
+
 def first_time(time, value, threshold, rising=True, start=None):
     """First crossing of threshold after start, linearly interpolated, or None."""
     begin = 0 if start is None else int(np.searchsorted(time, start))

@@ -6,6 +6,8 @@
 import os
 import sys
 
+import numpy as np
+
 import measure
 from measure import MeasureError
 
@@ -20,6 +22,10 @@ RUN_END = 16e-6
 
 # a start-up that never settles prints this, above any limit
 NOT_SETTLED_US = 999.0
+
+# VIN above which the gates and the clear are read as logic levels
+GATE_VIN_FLOOR = 0.6
+LOGIC_VIN_FLOOR = 0.4
 
 
 def run_dir():
@@ -82,38 +88,50 @@ def reg_figures(waves):
 # powerup and powerup_slow
 # ----------------------------------------------------------------------------
 
-def powerup_figures(waves, release_after=None):
+def powerup_figures(waves):
     time = measure.column(waves, "time")
     vin = measure.column(waves, "v(vin)")
     clear = measure.column(waves, "v(xdut.clr)")
     gates = [measure.column(waves, name) for name in GATES]
 
     figures = {}
-    stop = release_after if release_after is not None else time[-1]
-    count, margin = measure.units_ever_on(time, gates, vin, 0.6, stop=stop)
+    count, margin = measure.units_ever_on(time, gates, vin, GATE_VIN_FLOOR)
     figures["units_on"] = count
     figures["gate_margin_v"] = margin
 
-    # clear releases when it falls below half of VIN after VIN has risen
-    release = None
-    risen = vin > 0.6
-    low = clear < 0.5 * vin
-    hits = [index for index in range(1, len(time)) if risen[index] and low[index] and not low[index - 1]]
-    if hits:
-        release = hits[0]
-    figures["release_vin_v"] = float(vin[release]) if release is not None else 0.0
-    figures["release_us"] = float(time[release] * 1e6) if release is not None else NOT_SETTLED_US
+    release = measure.release(time, clear, vin, LOGIC_VIN_FLOOR)
+    figures["release_vin_v"] = float(vin[release])
+    figures["release_us"] = float(time[release] * 1e6)
     return figures
 
 
 def powerup_slow_figures(waves, load_time):
-    figures = powerup_figures(waves, release_after=load_time)
     time = measure.column(waves, "time")
     vin = measure.column(waves, "v(vin)")
-    gates = [measure.column(waves, name) for name in GATES]
-    figures["units_after_load"] = measure.units_on(gates, vin)
     vout = measure.column(waves, "v(vout)")
     vref = float(measure.column(waves, "v(refin)")[-1])
+    clear = measure.column(waves, "v(xdut.clr)")
+    gates = [measure.column(waves, name) for name in GATES]
+
+    figures = {}
+    release = measure.release(time, clear, vin, LOGIC_VIN_FLOOR)
+    if time[release] >= load_time:
+        raise MeasureError(f"the clear releases at {time[release]} s, after the load at {load_time} s")
+    figures["release_vin_v"] = float(vin[release])
+    figures["release_us"] = float(time[release] * 1e6)
+
+    # units on while the clear holds, read where the gates are logic levels
+    # At hot corners the clear can release below GATE_VIN_FLOOR, and then no unit can be on before it.
+    held = (vin > GATE_VIN_FLOOR) & (time <= time[release])
+    if np.count_nonzero(held) >= 2:
+        figures["units_on"], _ = measure.units_ever_on(time, gates, vin, GATE_VIN_FLOOR, stop=time[release])
+    else:
+        figures["units_on"] = 0
+
+    figures["overshoot_pct"] = measure.overshoot_pct(time, vout, vref, time[-1])
+    figures["units_at_load"] = measure.units_on([gate[time <= load_time] for gate in gates],
+                                                vin[time <= load_time])
+    figures["units_after_load"] = measure.units_on(gates, vin)
     figures["loaded_error_pct"] = measure.error_pct(
         measure.mean(time, vout, time[-1] - 1e-6, time[-1]), vref)
     return figures
@@ -129,7 +147,20 @@ def step_figures(waves, step_time):
     enable = measure.column(waves, "v(xdut.en)")
     gates = [measure.column(waves, name) for name in GATES]
 
+    vout = measure.column(waves, "v(vout)")
+    vref = float(measure.column(waves, "v(refin)")[-1])
+    clear = measure.column(waves, "v(xdut.clr)")
+
     figures = {}
+
+    # start-up under the base load
+    figures["start_excursion_pct"] = measure.excursion_pct(time, vout, vref, 2.0, step_time)
+    release = measure.release(time, clear, vin, LOGIC_VIN_FLOOR)
+    if time[release] >= step_time:
+        raise MeasureError(f"the clear releases at {time[release]} s, after the step at {step_time} s")
+    figures["release_us"] = float(time[release] * 1e6)
+    figures["start_turn_offs"] = measure.turn_offs(time, gates, vin, time[release], step_time)
+
     before = [gate[time <= step_time] for gate in gates]
     count_before = measure.units_on(before, vin[time <= step_time])
     count_after = measure.units_on(gates, vin)

@@ -83,6 +83,18 @@ def test_droop_sign_of_bump():
     assert measure.droop(time, vout, 2e-6, 1e-6, 4e-6) > 0
 
 
+def test_droop_reads_a_dip_between_grid_points():
+    # simulator points: a 1 ns grid with three points packed into a 0.2 ns dip
+    grid = np.arange(0, 4e-6 + 0.5e-9, 1e-9)
+    dip = np.array([2.2001e-6, 2.2002e-6, 2.2003e-6])
+    time = np.sort(np.concatenate([grid, dip]))
+    vout = np.full_like(time, 0.9)
+    vout[np.isin(time, dip)] = [0.86, 0.84, 0.87]
+    assert measure.droop(time, vout, 2e-6, 1e-6, 4e-6) == pytest.approx(0.060, rel=1e-6)
+    # the same run read on the grid alone misses it
+    assert measure.droop(grid, np.interp(grid, time, vout), 2e-6, 1e-6, 4e-6) == pytest.approx(0.0, abs=1e-9)
+
+
 def test_settle_time_of_exponential():
     time = np.linspace(0, 6e-6, 6001)
     vout = 0.9 * (1 - np.exp(-time / 1e-6))
@@ -150,6 +162,58 @@ def test_units_ever_on_and_margin():
     assert margin == pytest.approx(0.5 * 0.6, abs=1e-3)
 
 
+def _clear_run(release_at):
+    time = np.linspace(0, 20e-6, 2001)
+    vin = np.minimum(time / 20e-6, 1.0) * 1.2
+    clear = np.where(time < release_at, vin, 0.0)
+    return time, vin, clear
+
+
+def test_release_found_at_low_input():
+    time, vin, clear = _clear_run(8.5e-6)
+    index = measure.release(time, clear, vin, 0.4)
+    assert time[index] == pytest.approx(8.5e-6, abs=1e-8)
+    assert vin[index] == pytest.approx(0.51, abs=1e-3)
+
+
+def test_release_after_a_glitch_is_the_last_one():
+    time, vin, clear = _clear_run(15e-6)
+    clear[(time > 9e-6) & (time < 10e-6)] = 0.0
+    assert time[measure.release(time, clear, vin, 0.4)] == pytest.approx(15e-6, abs=1e-8)
+
+
+@pytest.mark.parametrize("case", ["never_released", "never_asserted"])
+def test_release_not_found_fails(case):
+    time, vin, clear = _clear_run(30e-6 if case == "never_released" else 0.0)
+    with pytest.raises(MeasureError):
+        measure.release(time, clear, vin, 0.4)
+
+
+def test_excursion_from_first_entry():
+    time = np.linspace(0, 5e-6, 5001)
+    vout = np.minimum(time / 2e-6, 1.0) * 0.6
+    # a 40 mV bump after the entry, a 0.6 V climb before it
+    vout[(time > 3e-6) & (time < 3.1e-6)] += 0.040
+    assert measure.excursion_pct(time, vout, 0.6, 2.0, 5e-6) == pytest.approx(100 * 0.040 / 0.6)
+    vout[(time > 3e-6) & (time < 3.1e-6)] -= 0.080
+    assert measure.excursion_pct(time, vout, 0.6, 2.0, 5e-6) == pytest.approx(100 * 0.040 / 0.6)
+
+
+def test_excursion_never_entered_fails():
+    time = np.linspace(0, 5e-6, 501)
+    with pytest.raises(MeasureError):
+        measure.excursion_pct(time, np.full_like(time, 0.3), 0.6, 2.0, 5e-6)
+
+
+def test_turn_offs_count_rising_gates_only():
+    time = np.linspace(0, 1e-6, 1001)
+    vin = np.full_like(time, 1.2)
+    on_then_off = np.where((time > 0.2e-6) & (time < 0.5e-6), 0.0, 1.2)
+    stays_on = np.where(time > 0.3e-6, 0.0, 1.2)
+    assert measure.turn_offs(time, [on_then_off, stays_on], vin, 0, 1e-6) == 1
+    assert measure.turn_offs(time, [on_then_off], vin, 0, 0.4e-6) == 0
+
+
 def test_first_time_interpolates_both_edges():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     value = np.array([0.0, 1.0, 0.0, 1.0])
@@ -198,3 +262,38 @@ def test_reg_missing_column_fails():
     del waves["v(xdut.g7)"]
     with pytest.raises(MeasureError):
         post.reg_figures(waves)
+
+
+# ----------------------------------------------------------------------------
+# Slow power-up figures from a synthetic run
+# ----------------------------------------------------------------------------
+
+def _synthetic_slow(release_at, vref=0.9):
+    time = np.arange(0, 26e-6 + 5e-9, 10e-9)
+    vin = np.minimum(time / 20e-6, 1.0) * 1.32
+    clear = np.where(time < release_at, vin, 0.0)
+    vout = np.minimum(vin, vref)
+    waves = {"time": time, "v(vin)": vin, "v(vout)": vout, "v(refin)": np.full_like(time, vref),
+             "v(xdut.clr)": clear}
+    for name in post.GATES:
+        waves[name] = vin.copy()
+    return waves
+
+
+def test_slow_release_below_gate_floor_counts_no_unit():
+    figures = post.powerup_slow_figures(_synthetic_slow(7.97e-6), 22e-6)
+    assert figures["release_vin_v"] == pytest.approx(0.526, abs=2e-3)
+    assert figures["units_on"] == 0
+    assert figures["overshoot_pct"] == pytest.approx(0.0)
+
+
+def test_slow_unit_on_while_clear_holds_is_counted():
+    waves = _synthetic_slow(15e-6)
+    early = (waves["time"] > 12e-6) & (waves["time"] < 12.5e-6)
+    waves["v(xdut.g3)"][early] = 0.0
+    assert post.powerup_slow_figures(waves, 22e-6)["units_on"] == 1
+
+
+def test_slow_clear_never_released_fails():
+    with pytest.raises(MeasureError):
+        post.powerup_slow_figures(_synthetic_slow(30e-6), 22e-6)
