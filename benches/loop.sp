@@ -23,7 +23,7 @@ Xcout  vout 0 cap_cmim w=25.8u l=25.8u m=100
 Iload  vout 0 dc {iload}
 
 * window on vctrl, with its output and delay-bias loads
-Xwin    vin 0 vout vctrl ibias_win up dn vbn window
+Xwin    vin 0 vref vctrl ibias_win up dn vbn window
 Xupld   up  0 cparasitic C=10f
 Xdnld   dn  0 cparasitic C=10f
 Vstarve starve 0 {vdd/2}
@@ -61,13 +61,15 @@ Vinj   inj  0   dc 0 ac 1
 * ----------------------------------------------------------------------------
 * The residue and one unit are copied through unity followers so that their
 * currents can be read at the same gate, source and drain voltages without
-* probing inside the cell or loading vctrl and vout.
+* probing inside the cell or loading vctrl and vout. A third copy sees vfb.
 Egate  rgate 0 vctrl 0 1
 Edrain rdrain 0 vout 0 1
+Efeed  rfeed  0 vfb  0 1
 Vres   vin_res  0 {vdd}
 Vunit  vin_unit 0 {vdd}
 Xres   rdrain rgate vin_res vin_res sg13_lv_pmos w=60u l=0.13u ng=12 m=1
 Xunit  rdrain 0 vin_unit vin_unit sg13_lv_pmos w=20u l=0.13u ng=4 m=1
+Xfeed  rfeed  0 vin_unit vin_unit sg13_lv_pmos w=20u l=0.13u ng=4 m=1
 
 .control
 set noaskquit
@@ -79,8 +81,7 @@ set cases = 0
 set unit_indices = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 set n_low = 0
 
-op
-let vin_now = v(vin)
+let vin_now = @vin[dc]
 set vdd_on = "$&vin_now"
 
 * sweep loads and unit counts
@@ -104,32 +105,28 @@ foreach load_ua 0 500 1000 2000 5000 10000 15000
         end
       end
 
-      op
+      * ac solves its own operating point from scratch, which costs far more
+      * than the sweep, so no op runs before it. ac keeps no node voltages
+      * of that point, and they are read back from the replicas' device
+      * state instead.
+      ac dec 20 10 10g
+      let residue_a = @n.xres.nsg13_lv_pmos[ids]
+      let unit_a = @n.xunit.nsg13_lv_pmos[ids]
+      let vctrl_v = vin_now - @n.xres.nsg13_lv_pmos[vgs]
+      let vout_v = vin_now - @n.xres.nsg13_lv_pmos[vds]
+      let vfb_v = vin_now - @n.xfeed.nsg13_lv_pmos[vds]
 
-      * A failed op falls back to a transient one, which leaves vfb apart
-      * from vout behind the loop-break inductor. The retry walks the load up
-      * from zero at the same count, each op starting from the last, and a
-      * second miss counts even outside the window.
-      let op_gap = abs(v(vfb) - v(vout))
-      if op_gap > 1e-3
-        echo "op retried at load $load_ua uA, n $n"
-        foreach fraction 0 0.25 0.5 0.75 1
-          destroy all
-          let step_a = $load_ua*1e-6*$fraction
-          alter Iload dc = $&step_a
-          op
-        end
-        let op_gap = abs(v(vfb) - v(vout))
-      end
+      * A failed operating point falls back to a transient one, which leaves
+      * vfb apart from vout behind the loop-break inductor.
+      let op_gap = abs(vfb_v - vout_v)
       if op_gap > 1e-3
         let count = $failures + 1
         set failures = "$&count"
-        echo "op failed at load $load_ua uA, n $n: vfb $&v(vfb) V, vout $&v(vout) V"
+        echo "op failed at load $load_ua uA, n $n: vfb $&vfb_v V, vout $&vout_v V"
       end
 
-      let units = i(Vres)/i(Vunit)
-      let error_mv = (v(vout) - v(vref))*1000
-      let vctrl_v = v(vctrl)
+      let units = residue_a/unit_a
+      let error_mv = (vout_v - @vrefsrc[dc])*1000
       set units_now = "$&units"
       set vctrl_now = "$&vctrl_v"
 
@@ -154,7 +151,6 @@ foreach load_ua 0 500 1000 2000 5000 10000 15000
           echo "op failed at load $load_ua uA, n $n: vout error $&error_mv mV"
         end
 
-        ac dec 20 10 10g
         let loop = -v(vout)/v(vfb)
         let loop_db = db(loop)
         let loop_deg = cph(loop)*180/pi

@@ -29,11 +29,11 @@ xunit  udrain 0 usupply usupply sg13_lv_pmos w=20u l=0.13u ng=4
 * load: base keeps the residue inside the window, the step adds half a unit or more
 bload  vout 0 i = {base} + {extra}*min(max((time - 5u)/100n, 0), 1)
 
-.save i(vunitd) v(vin) v(xdut.en) v(xdut.vctrl) v(vout) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
+.save i(vunitd) v(refin) v(vin) v(xdut.clr) v(xdut.en) v(xdut.vctrl) v(vout) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
 +     v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12)
 +     v(xdut.g13) v(xdut.g14) v(xdut.g15)
 
-.tran 1n 8u 0 2n
+.tran 1n 6.5u 0 2n
 
 .control
 set wr_singlescale
@@ -51,9 +51,8 @@ alterparam base = $&base
 alterparam extra = $&extra
 reset
 
-tran 1n 8u 0 2n
-linearize v(vin) v(vout) v(xdut.en) v(xdut.vctrl) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12) v(xdut.g13) v(xdut.g14) v(xdut.g15)
-wrdata step.dat v(vin) v(vout) v(xdut.en) v(xdut.vctrl) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12) v(xdut.g13) v(xdut.g14) v(xdut.g15)
+tran 1n 6.5u 0 2n
+wrdata step.dat v(refin) v(vin) v(xdut.clr) v(vout) v(xdut.en) v(xdut.vctrl) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12) v(xdut.g13) v(xdut.g14) v(xdut.g15)
 .endc
 
 .end

@@ -12,8 +12,8 @@
 * ----------------------------------------------------------------------------
 Vin      vin      0        {vdd}
 Vrefsrc  vrefsrc  0        {vref}
-Rref     vrefsrc  vout     1k
-Cref     vout     0        1p
+Rref     vrefsrc  vref     1k
+Cref     vref     0        1p
 Ibias    vin      ibias    5u
 
 * ----------------------------------------------------------------------------
@@ -30,7 +30,7 @@ Rstep  step  vctrl  1k
 * ----------------------------------------------------------------------------
 * Block and its loads
 * ----------------------------------------------------------------------------
-Xwin    vin 0 vout vctrl ibias up dn vbn window
+Xwin    vin 0 vref vctrl ibias up dn vbn window
 Xupld   up  0 cparasitic C=10f
 Xdnld   dn  0 cparasitic C=10f
 Vstarve starve 0 {vdd/2}
