@@ -40,7 +40,7 @@ set stack_margin 2.4    ;# stack ends, room for the end pins
 # name  type  W      L     ng  drain     gate     source   reason
 set residue_ota_devices {
   {MB   n  10    2     5   ibias     ibias    gnd      "ibias diode, 5 uA in five 2u fingers"}
-  {MSK  n  20    2     10  vout      ibias    gnd      "minimum load, 2x ibias"}
+  {MSK  n  24    2     12  vout      ibias    gnd      "minimum load, 2.4x ibias"}
   {MFN  n  2     2     1   pfloor    ibias    gnd      "floor, ibias/5"}
   {MFP  p  4     2     2   pfloor    pfloor   vin      "floor diode"}
   {MFO  p  4     2     2   nadapt    pfloor   vin      "floor into adaptive diode, 1 uA"}
@@ -114,19 +114,19 @@ set window_devices {
   {M40  n  1     13    1   unit_shift  ibias       gnd         "level shift bias"}
   {M41  p  1     4     1   unit_tail   vbp         vin         "servo tail"}
   {M42  p  2     2     1   unit_mirror unit_shift  unit_tail   "servo pair"}
-  {M43  p  2     2     1   sink_gate   vout_shift  unit_tail   "servo pair"}
+  {M43  p  2     2     1   sink_gate   ref_shift   unit_tail   "servo pair"}
   {M44  n  0.5   8     1   unit_mirror unit_mirror gnd         "servo mirror"}
   {M45  n  0.5   8     1   sink_gate   unit_mirror gnd         "servo mirror"}
   {C4   c  20    20    1   sink_gate   unit_drain  -           "servo compensation, holds vth_lo"}
   {M46  p  1.2   0.13  1   low_drain   vth_lo      vin         "lower replica stack" 32 low_stack}
   {M78  n  2.68  20    1   low_drain   sink_gate   gnd         "lower replica sink"}
-  {M79  n  2     2     1   vin         vout        vout_shift  "vout level shift"}
-  {M80  n  1     13    1   vout_shift  ibias       gnd         "level shift bias"}
+  {M79  n  2     2     1   vin         vref        ref_shift   "vref level shift"}
+  {M80  n  1     13    1   ref_shift   ibias       gnd         "level shift bias"}
   {M81  n  2     2     1   vin         low_drain   low_shift   "servo level shift"}
   {M82  n  1     13    1   low_shift   ibias       gnd         "level shift bias"}
   {M83  p  1     4     1   low_tail    vbp         vin         "servo tail"}
   {M84  p  2     2     1   low_mirror  low_shift   low_tail    "servo pair"}
-  {M85  p  2     2     1   vth_lo      vout_shift  low_tail    "servo pair"}
+  {M85  p  2     2     1   vth_lo      ref_shift   low_tail    "servo pair"}
   {M86  n  1     2     1   low_mirror  low_mirror  gnd         "servo mirror"}
   {M87  n  1     2     1   vth_lo      low_mirror  gnd         "servo mirror"}
   {C5   c  8     8     1   vth_lo      low_drain   -           "servo compensation"}
@@ -183,7 +183,7 @@ set window_top {
    DUMMY:M140 M140 M141 M141 M140 DUMMY:M140 M145 M146 M154 M156 M155 M150 M152 M144 M139}
   {M41 M3 M4 M83 M6 M42 M43 M46 M84 M85 M88}
 }
-set window_ports  {vin gnd vout vctrl ibias up dn vbn}
+set window_ports  {vin gnd vref vctrl ibias up dn vbn}
 set window_fast   {up_a up_b up_stage2 up_mirror up_inv up_hyst dn_a dn_b dn_stage2 dn_mirror dn_inv dn_hyst}
 set window_labels {vth_lo vth_hi}
 

@@ -19,12 +19,12 @@ C {lab_pin.sym} 20 -1020 0 0 {name=l2 lab=gnd}
 C {lab_pin.sym} -20 -1050 0 0 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 -1050 0 0 {name=l4 lab=gnd}
 T {ibias diode: 5 uA in five 2u fingers} 50 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=MSK l=2u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=MSK l=2u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -930 0 0 {name=l5 lab=vout}
 C {lab_pin.sym} 20 -870 0 0 {name=l6 lab=gnd}
 C {lab_pin.sym} -20 -900 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 20 -900 0 0 {name=l8 lab=gnd}
-T {minimum load: 2x ibias, 10 to 12 uA, never adaptive} 50 -910 0 0 0.2 0.2 {}
+T {minimum load: 2.4x ibias, 12 uA, never adaptive; keeps vctrl off its top rail at ff, 125 C} 50 -910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -750 0 0 {name=MFN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -780 0 0 {name=l9 lab=pfloor}
 C {lab_pin.sym} 20 -720 0 0 {name=l10 lab=gnd}

@@ -16,7 +16,7 @@ TARGET = os.path.join(os.path.dirname(HERE), "residue_ota.sch")
 # key       W        L        ng
 SIZE = {
     "nb":  ("10u",   "2u",    5),
-    "nk":  ("20u",   "2u",    10),
+    "nk":  ("24u",   "2u",    12),
     "nf":  ("2u",    "2u",    1),
     "pf":  ("4u",    "2u",    2),
     "pg":  ("4u",    "2u",    2),
@@ -117,7 +117,7 @@ for index, (kind, net) in enumerate(ports):
 
 text("fixed bias and sink", 0, -1150, 0.3)
 mos("nmos", "MB", 0, -1050, "ibias", "ibias", "gnd", "gnd", "nb", "ibias diode: 5 uA in five 2u fingers")
-mos("nmos", "MSK", 0, -900, "vout", "ibias", "gnd", "gnd", "nk", "minimum load: 2x ibias, 10 to 12 uA, never adaptive")
+mos("nmos", "MSK", 0, -900, "vout", "ibias", "gnd", "gnd", "nk", "minimum load: 2.4x ibias, 12 uA, never adaptive; keeps vctrl off its top rail at ff, 125 C")
 mos("nmos", "MFN", 0, -750, "pfloor", "ibias", "gnd", "gnd", "nf", "floor: ibias/5")
 mos("pmos", "MFP", 0, -600, "pfloor", "pfloor", "vin", "vin", "pf", "floor diode")
 mos("pmos", "MFO", -350, -600, "nadapt", "pfloor", "vin", "vin", "pg", "floor into adaptive diode: 1 uA")

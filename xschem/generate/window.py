@@ -89,7 +89,7 @@ def stack(x, y, top, bottom, gate, prefix, w, note):
 # banner and ports
 text(-400, -1000, "window.sch  window comparators and thresholds (written by xschem/generate/window.py)", 0.5)
 rule(-400, -950, 3200)
-ports = [("iopin", "vin"), ("iopin", "gnd"), ("ipin", "vout"), ("ipin", "vctrl"), ("ipin", "ibias"),
+ports = [("iopin", "vin"), ("iopin", "gnd"), ("ipin", "vref"), ("ipin", "vctrl"), ("ipin", "ibias"),
          ("opin", "up"), ("opin", "dn"), ("opin", "vbn")]
 for index, (symbol, net) in enumerate(ports):
     lines.append(f"C {{{symbol}.sym}} -400 {-880 + 20 * index} 0 0 {{name=p{index + 1} lab={net}}}")
@@ -115,7 +115,7 @@ mos("nmos", 1400, -140, "unit_shift", "ibias", "gnd", "gnd", params["shift_sink_
 mos("pmos", 1560, -450, "unit_tail", "vbp", "vin", "vin", "1u", "4u",
     note="tail 0.5 uA: at 1 uA the lower servo rang at 5 MHz at ss")
 mos("pmos", 1560, -300, "unit_mirror", "unit_shift", "unit_tail", "vin", params["servo_w"], params["servo_l"], note="servo pair: 4 um2 each, larger gates made the servo ring at ss")
-mos("pmos", 1720, -300, "sink_gate", "vout_shift", "unit_tail", "vin", params["servo_w"], params["servo_l"])
+mos("pmos", 1720, -300, "sink_gate", "ref_shift", "unit_tail", "vin", params["servo_w"], params["servo_l"])
 mos("nmos", 1560, -140, "unit_mirror", "unit_mirror", "gnd", "gnd", params["unit_load_w"], params["unit_load_l"],
     note="servo load: Vgs near the sink gate, so no systematic offset")
 mos("nmos", 1720, -140, "sink_gate", "unit_mirror", "gnd", "gnd", params["unit_load_w"], params["unit_load_l"])
@@ -128,15 +128,15 @@ stack(0, 700, "vin", "low_drain", "vth_lo", "low_stack", params["low_w"],
       "residue replica: 3x the unit replica width")
 mos("nmos", 1200, 700, "low_drain", "sink_gate", "gnd", "gnd", params["sink_low_w"], params["sink_l"],
     note="1.34x unit sink: edge near 1.55 units")
-mos("nmos", 1400, 700, "vin", "vout", "vout_shift", "gnd", params["shift_w"], params["shift_l"], note="level shift so a PMOS pair can drive vth_lo low")
-mos("nmos", 1400, 860, "vout_shift", "ibias", "gnd", "gnd", params["shift_sink_w"], params["shift_sink_l"], note="0.3 uA, 13 um2 for matching")
+mos("nmos", 1400, 700, "vin", "vref", "ref_shift", "gnd", params["shift_w"], params["shift_l"], note="level shift so a PMOS pair can drive vth_lo low")
+mos("nmos", 1400, 860, "ref_shift", "ibias", "gnd", "gnd", params["shift_sink_w"], params["shift_sink_l"], note="0.3 uA, 13 um2 for matching")
 mos("nmos", 1560, 700, "vin", "low_drain", "low_shift", "gnd", params["shift_w"], params["shift_l"],
     note="small gate: low_drain carries the servo's second pole")
 mos("nmos", 1560, 860, "low_shift", "ibias", "gnd", "gnd", params["shift_sink_w"], params["shift_sink_l"])
 mos("pmos", 1720, 550, "low_tail", "vbp", "vin", "vin", "1u", "4u",
     note="tail 0.5 uA: at 1 uA it rang at 5 MHz at ss")
 mos("pmos", 1720, 700, "low_mirror", "low_shift", "low_tail", "vin", params["servo_w"], params["servo_l"], note="servo pair: 4 um2 each, larger gates made the servo ring at ss")
-mos("pmos", 1880, 700, "vth_lo", "vout_shift", "low_tail", "vin", params["servo_w"], params["servo_l"])
+mos("pmos", 1880, 700, "vth_lo", "ref_shift", "low_tail", "vin", params["servo_w"], params["servo_l"])
 mos("nmos", 1720, 860, "low_mirror", "low_mirror", "gnd", "gnd", params["low_load_w"], params["low_load_l"], note="servo load")
 mos("nmos", 1880, 860, "vth_lo", "low_mirror", "gnd", "gnd", params["low_load_w"], params["low_load_l"])
 cap("cap_cmim", 2040, 700, "vth_lo", "low_drain", w=params["low_miller"], l=params["low_miller"],
