@@ -670,6 +670,79 @@ with the old setting; with trtol 3 the run stops at 12.58 us). At ff no release 
 come on. At ss no unit comes on and the clear releases at VIN 1.015 V. The row is now judged at every corner and
 stands in the pending list; powerup_slow_load stays at ss, because it counts units, which are smallest there.
 
+4.12 Start-up under load: window replicas referenced to VREF
+------------------------------------------------------------
+
+The cycle of 4.11 was read again in the step bench at ss, VREF 0.6 V with every threshold node saved to 4.6 us
+(extracted core). The bench's 1.1-unit load holds VOUT at -0.82 V through the junctions until the OTA's start-up
+hold lets vctrl go at 2.8 us, and VOUT reaches 0.6 V at 3.55 us. The window's replica drains were servoed to VOUT,
+so both thresholds first settled to that negative VOUT and then had to settle again once VOUT arrived. The two
+servos are underdamped. An AC break of each loop on the schematic window gives a phase margin of 28 and 12 degrees
+at ss for the unit-replica and lower-threshold servos, 40 and 17 at tt, and 56 and 27 at ff. After a 10 mV step of
+the sensed voltage they overshoot by about 60 %. With the clear held asserted (a trial netlist) vth_lo swung from
+0.13 to 0.30 V around its final 0.17 V and came within 5 mV only about 1.7 us after VOUT arrived. The clear
+released when up first fell, as VOUT arrived, so the up edge lay under the load and unit 0 cycled.
+
+The window's sense pin (now named vref) is tied to VREF at the top level instead of VOUT. VREF is present from the
+start, so the replicas settle during the input ramp, and the thresholds no longer move with droops and unit
+handovers. At ss, VREF 0.6 V vth_lo is within 12 mV of its final value by 3.2 us, the clear releases at 3.65 us,
+no unit switches before the step, and VOUT stays within 1.41 % of VREF once it has entered the 2 % band (step
+bench on the extracted core, design review section 4). The replicas now see VIN - VREF where the pass devices see
+VIN - VOUT. The two differ by the regulation error, under 0.62 % (6 mV at most), which moves an edge by under 0.01
+unit.
+
+Trials that were not taken:
+
+- Miller capacitors four times larger in both servos (0.6 to 2.4 pF and 0.1 to 0.4 pF) remove the overshoot at
+  tt, ss and ff, but slew the servos four times slower. With VOUT still as the reference, the step bench at ss,
+  VREF 0.6 V released the clear at 3.65 us with vth_lo at 0.26 V and rising, up fired, and ngspice stopped with a
+  time step too small at 3.72 us in the cycle that followed (4.70 us with the bench's load unchanged).
+- A load that falls to zero below 50 mV of VOUT keeps VOUT at 0 V instead of -0.82 V before the OTA starts. The
+  cycle remained (vth_lo 0.11 to 0.28 V until 4.6 us), so the bench keeps its ideal load.
+- A settle hold of about 1.7 us after up first falls, with a longer backstop timer, was reviewed and not built,
+  because it holds the register cleared against a load that arrives during the hold (design review, section 3).
+
+The servos' own phase margin is not changed and no row judges it, so it stands in the pending list as
+servo_stability.
+
+4.13 Slow power-up judged while the clear holds
+-----------------------------------------------
+
+The powerup_slow_off row counted every unit on during the 20 us ramp. Once the clear releases with VIN under VREF
+the loop is in dropout and turns every unit on, which is what a regulator must do there, so the row judged the
+dropout and not the power-up state (design review, section 5). It now counts units on while the clear holds, with
+the gates read as logic levels once VIN is above 0.6 V, and two rows follow the release at every corner: VOUT at
+most 5 % over VREF during and after the ramp (powerup_slow_overshoot), and the 5 mA load served within 2 % at the
+end (powerup_slow_served). The release is the last fall of the clear below VIN/2 after it has been asserted with
+VIN above 0.4 V. A run in which it is not found fails. At ff the detector leaks and the clear releases on its timer
+at VIN 0.526 V (7.97 us). No unit is on before that, VOUT peaks 1.18 % over VREF as the loop leaves dropout, and
+the load is served within 0.36 % (powerup_slow at ff, extracted core).
+
+4.14 Figures read from the simulator's points
+---------------------------------------------
+
+The regulator benches wrote their waveforms through ngspice's linearize onto a 1 to 20 ns grid, so an extreme
+between grid points was lost. At ff, VREF 0.9 V the simulator's points gave a droop of 119.95 mV where the 1 ns
+grid gave 119.29 mV. The reg, step, powerup and powerup_slow decks now write the simulator's own points, and the
+measurements take means by the trapezoid rule and extremes and crossings from those points. A test feeds a dip of
+0.2 ns between points of a 1 ns grid and checks that the droop reads it.
+
+4.15 Droop at ff with the OTA on its top rail
+---------------------------------------------
+
+On the simulator's points the droop at ff, VREF 0.9 V was 119.94 mV, and 120.09 mV once the window was referenced
+to VREF (4.12), against the 120 mV limit. The waveforms of the two runs differ by under 0.2 mV, so the design had no
+margin. At no load at ff the residue's leakage at the highest vctrl the OTA can reach (VIN - 0.174 V) exceeded the
+10 uA minimum-load sink, VOUT sat 1.8 mV over VREF with the OTA against its top rail, and the OTA first had to leave
+that rail before vctrl could fall. Extra sink current taken from VOUT (an ideal source in a trial netlist) gave a
+droop of 114.4, 111.2 and 99.7 mV for 3, 5 and 15 uA. The minimum-load sink is now 12 uA (12 fingers against 10,
+2.4 times ibias), which gives 115.1 mV at ff, VREF 0.9 V (reg to 9.2 us, extracted core) and costs about 3 uA at tt.
+
+With 13 fingers ngspice stopped at 9.0514 us in the same run, 22 ns after the first unit was removed at the 15 to 5
+mA release. Every node saved to the stop shows the lockout timer's hold node falling at 40 mV/ns into its Schmitt
+trigger, after time steps of 1 to 1.5 ns, the same event as in 4.10. Runs with 12 and 14 fingers passed that point.
+The stop is a time step taken into a regenerative edge and is not explained further.
+
 5 Drawn core
 ============
 
@@ -707,3 +780,62 @@ margin at tt, VREF 0.6 V fell from 48.1 degrees on the schematic to 45.3 degrees
 of 0.2 um on a 0.8 um pitch and the comparator pairs side by side gave 955 and 712 fF and 46.2 degrees. The final
 cells carry 1034 and 829 fF.
 
+
+6 Sign-off time
+===============
+
+The first whole sign-off on the extracted core took about 16,200 s of ngspice CPU, and the whole of CI must fit in
+7,200 s. The benches below now simulate less and judge the same rows. Each gives its old and new figures side by
+side at tt on the same netlists and seeds (extracted core).
+
+6.1 Offsets by DC sweeps
+------------------------
+
+The offset bench ramped vctrl at 50 mV/us through each threshold in a 5.9 us transient (about 15 s a run, 270 runs
+over lovtrak.toml, core.toml and the planted fault). It now runs one DC sweep of 356 points with vctrl carried on
+the threshold node under test: 5.5 mV steps out to 30 mV and 0.2 mV steps within 8 mV of each threshold, up and
+back across vth_hi and down and back across vth_lo. Each point starts from the last, so the comparators keep their
+state through the hysteresis. A trip outside its fine window is swept again around its coarse trips, and a trip
+that is still not found leaves its measure failed and the run void. Newton fails at about one decision in eight at
+tt and one in four at ff, and ngspice then solves that point again by gmin stepping, so a run takes 2.6 to 11 s
+(mean 4.2 s at tt, 4.3 s at ss, 3.8 s at ff) against 14.2, 15.5 and 12.2 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt, 30 samples
+     - Ramp
+     - DC sweep
+   * - Upper-edge offset sigma (mV)
+     - 1.8829
+     - 1.8794
+   * - Lower-edge offset sigma (mV)
+     - 2.3120
+     - 2.3105
+   * - Sample 1, upper / lower offset (mV)
+     - -0.800 / -2.847
+     - -0.899 / -2.800
+
+Each offset moves by about 0.07 mV on average, because the ramp read every trip late by the comparator's decision
+time (0.23 to 0.51 mV at 50 mV/us) and the rising and falling delays differ. The DC readings also carry 0.1 mV of
+step quantization. The hysteresis figures are now static (0.6 to 0.8 mV at tt) where the ramp added both decision
+delays to them (1.23 to 1.67 mV).
+
+6.2 Edges by a DC sweep of the load
+-----------------------------------
+
+The edges bench drove the residue loop through a 10 us load triangle at a 2 ns maximum step (about 44 s a run, 60
+runs). It now sweeps the load by DC with the loop closed: 0.01 unit steps up to 0.1 unit, 0.0025 unit steps through
+the bands where the dn edge (0.1 to 0.4 unit) and the up edge (1.3 to 1.8 units) can lie, and 0.05 unit jumps
+between them, up and back. The load in units is read at each trip from the current of a 0 V source in series with
+it. A trip outside its band leaves its measure failed. A run takes 9 to 12 s (up to 33 s at ss, VREF 0.6 V, where
+Newton fails at about half of the releases and ngspice falls back to gmin stepping) against 43 to 45 s. At tt, over
+10 samples at each VREF, the edges agree with the triangle's within 0.39 % (dn, one step) and 0.07 % (up), for
+example sample 1 at VREF 0.6 V: dn 0.26917 and 0.26998, up 1.63668 and 1.63750 units.
+
+6.3 Shorter step run
+--------------------
+
+The step bench applies its half-unit step at 5 us and ran to 8 us. The unit moves within 60 ns of the step and the
+lockout and the residue's settling after it take under 0.5 us, so the run now ends at 6.5 us. The start under the
+base load is judged before the step (design notes 4.12).

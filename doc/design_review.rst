@@ -222,3 +222,197 @@ where the register must step at its full rate while the residue is saturated. Th
 of the controller with the hold-off was run on the register bench only: three 2 ns requests moved one unit each at
 tt, ss and ff, and the steady request of 40 ns no longer reached the ninth unit at ss, so the bench's stage delay
 figure read 26.7 ns there. The open case stays with the loop latency itself (design notes 4.9).
+
+3 Settle hold on the clear, reviewed and not built
+==================================================
+
+A start-up under a 1.1-unit load cycled unit 0 at ss, VREF 0.6 V, because the window's thresholds were still
+settling after VOUT arrived when the clear released (design notes 4.12). A change of the controller was proposed:
+the clear releases about 1.7 us after up first falls, from a second starved timer on vbn, or on the release timer
+lengthened from about 2 to 3.5 us. It was reviewed against the specification and the plan by reading and hand
+estimates alone. The table gives each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 12 38
+
+   * - Case
+     - Failing case
+     - Severity
+     - Amendment it would need
+   * - C1
+     - ss, VREF 0.9 V, 5 mA applied at 3.3 us, just after VOUT arrives: the hold keeps the register cleared to
+       4.75 us, the residue alone carries about 3 mA and VOUT sags about 200 mV for 1.45 us. With 15 mA VOUT
+       collapses
+     - serious
+     - End the hold once up stands for about 0.5 us, and a bench that loads VOUT right after it arrives
+   * - C2
+     - A start-up load above the up edge keeps up asserted, so only the backstop releases the clear, up to 5.9 us
+       after power-up against 3.5 to 3.8 us before. The powerup bench with VREF at 0 would need to run to 7 us
+     - moderate
+     - The hold path serves loads under 1.5 units only, and the powerup run grows with the backstop
+   * - C3
+     - On the 20 us ramp at ss the fall of up can come before the detector trips, and the backstop then releases
+       at or after the end of the ramp
+     - moderate
+     - The first fall taken as a level, and the slow ramp's load placed at the end of the ramp
+   * - C4
+     - The threshold servos are underdamped (about 18 degrees implied by 60 % overshoot), and the hold only hides
+       that at start-up. Every droop and handover moves VOUT and rings the thresholds
+     - serious
+     - Servos compensated to 45 degrees or more, or made independent of VOUT
+   * - C5
+     - A 1.7 us hold leaves at most about 7 mV (0.05 unit) of threshold error at ss; ff was not estimated
+     - does not apply
+     - None at ss
+   * - C6
+     - At hot corners the detector leaks and the backstop runs from power-up
+     - does not apply
+     - None; the change neither causes nor cures it
+
+C1 and C4 decide the matter: the hold trades the start-up cycle for a register that cannot answer a load, and
+leaves the thresholds moving with VOUT in operation. It was not built. The design instead references the window's
+replicas to VREF (section 4).
+
+4 Window replicas referenced to VREF
+====================================
+
+The window's sense pin is tied to VREF instead of VOUT, so the replica drains are servoed to a voltage that is
+present from the start and stays still during droops and handovers (design notes 4.12). The review also covered
+larger Miller capacitors for both servos. The cases were worked by reading and hand estimates; each was then
+checked against the extracted core where a bench covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - ss, VREF 0.9 V: the replicas can hold their drains at VREF only once VIN passes VREF (1.67 us), which
+       leaves 0.33 us of ramp, so the edges might not be ready when the clear releases
+     - serious (estimate)
+     - None needed on the extracted core: VOUT arrives at 3.6 us, no unit switches before the step and VOUT stays
+       within 1.92 % of VREF once in band (step, ss, VREF 0.9 V)
+     - ``start_excursion``, ``start_turn_offs``
+   * - V2
+     - Miller capacitors four times larger slew the servos four times slower, and the servos move mainly at
+       start-up
+     - serious
+     - The capacitors were not enlarged (design notes 4.12). The servos' phase margin stays 12 to 56 degrees
+     - pending ``servo_stability``
+   * - V3
+     - The powerup bench runs with VREF at 0 and never sees a start with the replicas at 0.6 or 0.9 V
+     - moderate
+     - The step bench starts at VREF 0.6 and 0.9 V under 1.1 units at every corner, and reg starts at no load
+     - ``start_excursion``, ``start_turn_offs``, ``startup``, ``startup_overshoot``
+   * - V4
+     - The replicas see VIN - VREF where the pass devices see VIN - VOUT, a 5.6 mV difference at most at ss,
+       VREF 0.9 V, which moves each edge by about 0.006 unit
+     - does not apply
+     - The edges bench lets the OTA set VOUT, so its offset stays in the spread
+     - ``edge_dn``, ``edge_up``
+   * - V5
+     - Droop and handovers: the pin is static, so the servos get no kick
+     - does not apply
+     - None
+     - ``droop``, ``ripple_15ma``, ``limit_cycle_15ma``
+
+5 Sign-off time and start-up rows
+=================================
+
+The figures of the sign-off itself were read again. Each finding below is covered by a row or a test, all run in
+CI on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Case
+     - Finding
+     - Fix
+     - Covered by
+   * - T1
+     - A start-up under 1.1 units at ss, VREF 0.6 V cycled unit 0 from 3.61 to 4.26 us with VOUT between 0.558
+       and 0.866 V, and no row judged the start
+     - Window replicas referenced to VREF (section 4), and rows for the start under load at every corner and VREF
+     - ``start_excursion`` (within 5 % of VREF once in the 2 % band), ``start_turn_offs`` (no unit off again
+       before the step)
+   * - T2
+     - powerup_slow_off counted the units that the loop turns on in dropout after the clear releases under VREF,
+       so it judged the dropout, not the register's power-up state, and at ff the release at VIN 0.51 V was not
+       found (the measurement looked above 0.6 V only) and printed 0 V and 999 us
+     - The row counts units on while the clear holds. A release that is not found fails the run. VOUT and the
+       load are judged after the release
+     - ``powerup_slow_off``, ``powerup_slow_overshoot``, ``powerup_slow_served``
+   * - T3
+     - Extremes and crossings were read from a linearize grid, which missed the droop's minimum by 0.66 mV at ff,
+       VREF 0.9 V
+     - The decks write the simulator's own points
+     - ``droop``, and a test with a dip between grid points
+   * - T4
+     - On the simulator's points the droop at ff, VREF 0.9 V was 119.94 mV against 120, with the OTA on its top
+       rail at no load
+     - Minimum-load sink of 13 uA (design notes 4.15)
+     - ``droop``, ``iq``
+   * - T5
+     - The sign-off used about 16,200 s of ngspice CPU against a 7,200 s ceiling for the whole of CI
+     - Benches that simulate less: DC sweeps for the offsets and edges, and shorter runs (design notes, section 6)
+     - CPU time printed by ``.ci/run``
+
+6 Clear released by the timer alone, reviewed and not built
+===========================================================
+
+With the window referenced to VREF the start under 1.1 units is clean at tt, at ss and at ff with VREF 0.6 V, but at
+ff with VREF 0.9 V up rose while VOUT charged and fell as VOUT arrived at 1.37 us, so the first-fall path released
+the clear 1.7 us before the thresholds had settled (vth_lo 0.567 V at 2.3 us against its final 0.409 V). Unit 0
+then switched on and off four times and VOUT moved by up to 10.96 % of VREF (step bench on the extracted core). The
+replicas can only servo once VIN exceeds VREF by about 0.1 V, which at VREF 0.9 V comes late in a 2 us ramp. A
+change was proposed that removes the first-fall path, so the clear releases on the timer alone. It was reviewed by
+reading and hand estimates. The table gives each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 12 38
+
+   * - Case
+     - Failing case
+     - Severity
+     - Amendment it would need
+   * - K1
+     - ff, VREF 0.9 V, 1.1 units, a 4 us ramp: the thresholds are invalid from about 3.0 to 4.0 us, and the timer,
+       which runs from power-up at hot corners because the detector leaks, expires at 3.1 to 3.9 us, inside that
+       time. On a 20 us ramp it expires before the replicas can servo at all
+     - serious
+     - Start the release from a signal that the thresholds are valid (VIN above VREF by a margin, or the replica
+       servo in regulation), and mend the detector's leak at hot corners
+   * - K2
+     - No bench of the plan loads VOUT during a start at ff with VREF 0.9 V and a slower ramp
+     - serious
+     - Start-up rows under load for 2 and 4 us ramps at ff, and at ff with 1.08 V
+   * - K3
+     - ss, VREF 0.9 V: VOUT is in band at about 2 us but the clear holds to 3.7 us, so a 15 mA step at 3 us finds
+       only the residue
+     - moderate
+     - A release-time figure and a row on it, and the datasheet's start-up condition
+   * - K4
+     - The register bench releases the clear with an up pulse after a 200 ns ramp and would see no release
+       before 2 to 3 us
+     - moderate
+     - The bench waits for the clear and fails without it
+   * - K5
+     - The measured case itself (ff, VREF 0.9 V, 2 us ramp) releases at 3.1 us, 0.6 us after the thresholds are
+       valid
+     - does not apply
+     - None
+   * - K6
+     - ff at 1.08 V leaves about 0.3 us of margin between valid thresholds and the timer
+     - does not apply
+     - Covered by K1's amendment
+
+K1 decides the matter: the timer alone does not tie the release to valid thresholds, so the change was not built.
+The start rows at ff, VREF 0.9 V stay in the pending list until the release waits for a window that reports its
+thresholds valid.

@@ -28,12 +28,14 @@ The whole regulator is drawn as transistors and simulated in ngspice. The core (
 and window) is drawn by `layout/core.tcl` in Magic, passes the kit's DRC with no error and matches its schematic
 in LVS, and every regulator bench simulates its extraction. The pass array, the shift register and the controller
 stay schematic. The regulator settles after the 0 to 15 mA step at tt, ss and ff and both VREF with one unit per
-request: each window comparator releases in 1.75 to 2.46 ns on the extracted window, and the loop latency is 3.0 ns
-at tt against a stage delay of 4.96 ns (design notes 2.16, 4.9). Every bench runs with one simulator setting (gear,
-reltol 1e-4, rshunt 1e10, trtol 1; design notes 4.10). Still open: the window's up edge, the slow power-up at tt and
-ff, a unit cycling before the step at ss with VREF 0.6 V, the Python model and its yield, the Ahuja fault and the
-datasheet. Every row that is not met, and every part that is not built, is listed in `signoff/pending`, which CI
-prints.
+request (design notes 2.16, 4.9). The window's replicas are servoed to VREF, so its edges settle during the input
+ramp and a start under load switches no unit on and off (design notes 4.12). Every bench runs with one simulator
+setting (gear, reltol 1e-4, rshunt 1e10, trtol 1; design notes 4.10), and every figure is read from the
+simulator's own time points (design notes 4.14). The offsets and edges are found by DC sweeps (design notes,
+section 6), and `.ci/run` prints its wall time and its CPU time, children included, against a budget of 7200 s.
+Still open: the window's up edge, the stability of the threshold servos, the Python model and its yield, the Ahuja
+fault and the datasheet. Every row that is not met, and every part that is not built, is listed in
+`signoff/pending`, which CI prints.
 
 ## 2 Results
 
