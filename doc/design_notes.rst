@@ -689,7 +689,8 @@ handovers. At ss, VREF 0.6 V vth_lo is within 12 mV of its final value by 3.2 us
 no unit switches before the step, and VOUT stays within 1.41 % of VREF once it has entered the 2 % band (step
 bench on the extracted core, design review section 4). The replicas now see VIN - VREF where the pass devices see
 VIN - VOUT. The two differ by the regulation error, under 0.62 % (6 mV at most), which moves an edge by under 0.01
-unit.
+unit. The droop printed at ss, VREF 0.6 V (the row is at VREF 0.9 V) moved from 129.5 to 139.0 mV between the
+CI runs of commits de2b09b and 6bdea91, which also differ by the sink change of 4.15.
 
 Trials that were not taken:
 
@@ -798,7 +799,9 @@ back across vth_hi and down and back across vth_lo. Each point starts from the l
 state through the hysteresis. A trip outside its fine window is swept again around its coarse trips, and a trip
 that is still not found leaves its measure failed and the run void. Newton fails at about one decision in eight at
 tt and one in four at ff, and ngspice then solves that point again by gmin stepping, so a run takes 2.6 to 11 s
-(mean 4.2 s at tt, 4.3 s at ss, 3.8 s at ff) against 14.2, 15.5 and 12.2 s.
+(mean 4.2 s at tt, 4.3 s at ss, 3.8 s at ff) against 14.2, 15.5 and 12.2 s. In a few runs the fallback goes through
+gmin and source stepping to ngspice's transient operating point, and signoff notes that a node may then be
+unsettled. The sigmas below agree with the ramp's within 0.2 %, so no trip was read from such a point.
 
 .. list-table::
    :header-rows: 1
@@ -839,3 +842,99 @@ example sample 1 at VREF 0.6 V: dn 0.26917 and 0.26998, up 1.63668 and 1.63750 u
 The step bench applies its half-unit step at 5 us and ran to 8 us. The unit moves within 60 ns of the step and the
 lockout and the residue's settling after it take under 0.5 us, so the run now ends at 6.5 us. The start under the
 base load is judged before the step (design notes 4.12).
+
+6.4 Loop bench without repeated operating points
+------------------------------------------------
+
+In this circuit every operating point starts from scratch and needs gmin stepping (about 1,000 iterations, 2.5 s
+at tt), and the loop bench solved each held point twice, once by op and again inside ac. It now runs ac alone at
+each visited point and reads the operating point back from the replicas' device state (residue and unit currents,
+vctrl, VOUT, and vfb through a third replica). The retry of a failed point is dropped, because ngspice starts a
+repeated op from scratch and met the same failure. A gap between vfb and VOUT still counts as a failed point. The
+AC grid is unchanged. On the same netlists every margin is identical and every printed figure agrees within
+4.2e-4. The six runs took 450 s of CPU against 636 s (tt 56.7 and 60.7 s, ss 96.0 and 126.2 s, ff 47.9 and 62.2 s
+at VREF 0.6 and 0.9 V, on a loaded machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VREF
+     - Phase margin, 0.5 to 15 mA (deg)
+     - Crossover (MHz)
+     - Phase margin at no load (deg)
+   * - tt, 0.6 V
+     - 61.41
+     - 12.55
+     - 81.65
+   * - tt, 0.9 V
+     - 73.49
+     - 9.34
+     - 78.21
+
+6.5 Power-up run that follows the release
+-----------------------------------------
+
+The powerup bench ran 5 us at a 2 ns maximum step. It now pauses where the clear falls under VIN/2 and ends 1 us
+after the release, which is 3.97 to 4.79 us over the 30 runs. If the clear has not stayed released for 1 us before
+the 10 us bound, no waveform is written and the run fails. About 90 % of the points sit at the step limit, so the
+run is only 8 % cheaper (528 s against 576 s for two samples at each corner). Limits of 5 and 10 ns cut the CPU by a
+third and 40 %, but two ss runs stopped at 3.729 and 3.661 us, where the release timer's expiry node rises at about
+5 mV/ns into its Schmitt trigger, so the limit stays at 2 ns. Units on, gate margin and release time agree within
+0.13 % at tt, ss and ff (tt sample 1: release 3.568 and 3.568 us, margin 0.3005 and 0.3001 V).
+
+6.6 Where the time goes now
+---------------------------
+
+The fresh-clone `.ci/run` of commit 6bdea91 used 11,857 s of CPU and 2074 s of wall time on 8 cores, against a
+budget of 7,200 s of CPU and a target of 30 minutes, so neither is met yet. The table gives each bench's CPU. The
+first column is from the first whole sign-off on the extracted core. The second is the sum of each run's wall time
+in that CI run, scaled by 0.88 so that the benches add up to the measured CPU, because ten runs shared eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (configuration)
+     - Runs
+     - CPU before (s)
+     - CPU now (s)
+   * - offset (lovtrak, core, fault_cmp_length)
+     - 270
+     - 4517
+     - 1337
+   * - edges
+     - 60
+     - 2863
+     - 761
+   * - reg
+     - 6
+     - 2430
+     - 2988
+   * - powerup
+     - 30
+     - 2404
+     - 2512
+   * - loop (lovtrak and core)
+     - 12
+     - about 1450
+     - 1243
+   * - step
+     - 6
+     - 1289
+     - 1125
+   * - powerup_slow
+     - 3
+     - 845
+     - 820
+   * - register (with fault_clear)
+     - 6
+     - 917
+     - 834
+   * - window_delay, ota_offset, ota_floor
+     - 98
+     - 236
+     - 236
+
+The whole-regulator transients now take about 7,500 s, and their points sit mostly at the 2 ns step limit. A 4 ns
+limit in reg gave the same figures within 0.2 mV of droop for 16 to 18 % less CPU at tt and ss (VREF 0.9 V), and 5
+and 10 ns limits in powerup cut a third and 40 % but stopped two ss runs in the release timer's Schmitt trigger
+(6.5). The next saving therefore needs those regenerative edges mended before the step limits can grow.

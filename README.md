@@ -33,16 +33,18 @@ ramp and a start under load switches no unit on and off (design notes 4.12). Eve
 setting (gear, reltol 1e-4, rshunt 1e10, trtol 1; design notes 4.10), and every figure is read from the
 simulator's own time points (design notes 4.14). The offsets and edges are found by DC sweeps (design notes,
 section 6), and `.ci/run` prints its wall time and its CPU time, children included, against a budget of 7200 s.
-Still open: the window's up edge, the stability of the threshold servos, the Python model and its yield, the Ahuja
-fault and the datasheet. Every row that is not met, and every part that is not built, is listed in
+Still open: the window's up edge, a start under load at ff with VREF 0.9 V, where the clear releases before the
+thresholds are valid, the stability of the threshold servos, the CPU budget of CI (11,857 s against 7,200 s), the
+Python model and its yield, the Ahuja fault and the datasheet. Every row that is not met, and every part that is not built, is listed in
 `signoff/pending`, which CI prints.
 
 ## 2 Results
 
-The figures come from `.ci/run` in a fresh clone of commit de2b09b (2026-12-21, 8 cores, empty HOME), which runs
-`signoff run` on signoff/core.toml and signoff/lovtrak.toml. Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and
-ff (1.32 V, 125 C). "Extracted" marks a figure simulated on the extraction of the drawn core, with the pass array,
-register and controller as schematics.
+The figures come from `.ci/run` in a fresh clone of commit 6bdea91 (2026-12-22, 8 cores, empty HOME, the shared
+folder beside it), which runs `signoff run` on signoff/core.toml and signoff/lovtrak.toml. It exited 0 after 2074 s
+of wall time and 11,857 s of CPU (user plus system, children included), against a CPU budget of 7200 s that is not
+met yet. Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C). "Extracted" marks a figure
+simulated on the extraction of the drawn core, with the pass array, register and controller as schematics.
 
 The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 
@@ -51,45 +53,47 @@ The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 | DRC errors, residue_ota / window | 0 | 0 / 0 | | | layout |
 | LVS | match | match / match | | | layout |
 | Area, residue_ota / window | printed | 25933 / 25383 um2 | | | layout |
-| Phase margin, 0.5 to 15 mA, VREF 0.6 / 0.9 V (loop) | 45 deg | 61.4 / 73.5 | 60.7 / 64.1 | 78.1 / 74.0 | extracted |
+| Phase margin, 0.5 to 15 mA, VREF 0.6 / 0.9 V (loop) | 45 deg | 61.4 / 73.5 | 60.7 / 64.0 | 78.0 / 74.0 | extracted |
 | Comparator offset sigma, upper edge (offset, 30 samples) | 5 mV | 1.88 | 1.79 | 2.21 | extracted |
-| Comparator offset sigma, lower edge (offset, 30 samples) | 5 mV | 2.31 | 2.03 | 2.55 | extracted |
+| Comparator offset sigma, lower edge (offset, 30 samples) | 5 mV | 2.31 | 2.02 | 2.55 | extracted |
 | Fault fault_pair_swap | caught | caught by LVS of residue_ota | | | layout |
-| Fault fault_cmp_length (cmp_hi_offset) | caught | 4.49 to 5.27 mV over the three corners, 5.27 at ff | | | extracted |
+| Fault fault_cmp_length (cmp_hi_offset) | caught | 4.48 to 5.27 mV over the three corners, 5.27 at ff | | | extracted |
 
-The regulator is judged by `signoff/lovtrak.toml` on the extracted core. Figures are VREF 0.6 / 0.9 V where two
-are given.
+The regulator is judged by `signoff/lovtrak.toml` on the extracted core, which ended SIGNOFF OPEN: 33 of 38 rows
+met, and the other five (edge_up, start_excursion, start_turn_offs, model_droop, model_yield) stand in
+`signoff/pending`. Figures are VREF 0.6 / 0.9 V where two are given.
 
 | Row (bench) | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| VOUT error at 0.5, 5 and 15 mA (reg) | 2 % | 0.618 / 0.061 | 0.027 / 0.064 | 0.547 / 0.256 | extracted |
-| Droop, 0 to 15 mA in 100 ns (reg; the row is at VREF 0.9 V) | 120 mV | 88.5 / 92.1 | 129.5 / 95.2 | 121.7 / 119.3 | extracted |
-| Ripple at 5 mA (reg) | 10 mV | 0.0008 / 0.0004 | 0.0035 / 0.0004 | 0.0001 / 0.0002 | extracted |
+| VOUT error at 0.5, 5 and 15 mA (reg) | 2 % | 0.619 / 0.062 | 0.027 / 0.064 | 0.547 / 0.256 | extracted |
+| Droop, 0 to 15 mA in 100 ns (reg; the row is at VREF 0.9 V) | 120 mV | 86.5 / 89.5 | 139.0 / 96.3 | 116.5 / 114.8 | extracted |
+| Ripple at 5 mA (reg) | 10 mV | 0.0001 / 0.0004 | 0.0010 / 0.0006 | 0.0001 / 0.0002 | extracted |
 | Switchings at 5 mA and at 15 mA (reg) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted |
-| Start-up (reg) | 10 us | 2.99 / 3.04 | 4.46 / 4.47 | 2.26 / 1.80 | extracted |
-| Start-up overshoot (reg) | 5 % | 0.020 / 0.018 | 0 / 0.003 | 4.05 / 1.79 | extracted |
-| VOUT error at no load (reg) | 1 % | 0.020 / 0.018 | 0.172 / 0.126 | 0.432 / 0.201 | extracted |
-| Quiescent current (reg) | 160 uA | 153.2 / 152.7 | | | extracted |
-| Phase margin, 0.5 to 15 mA (loop) | 45 deg | 61.4 / 73.5 | 60.7 / 64.1 | 78.1 / 74.0 | extracted |
-| Phase margin at no load (loop) | 45 deg | 80.5 / 76.7 | 83.5 / 80.0 | 69.0 / 65.1 | extracted |
+| Start-up (reg) | 10 us | 2.99 / 3.04 | 4.46 / 4.46 | 2.19 / 1.79 | extracted |
+| Start-up overshoot (reg) | 5 % | 0.019 / 0.017 | 0 / 0.002 | 3.86 / 1.70 | extracted |
+| VOUT error at no load (reg) | 1 % | 0.019 / 0.017 | 0.170 / 0.118 | 0.209 / 0.114 | extracted |
+| Quiescent current (reg) | 160 uA | 155.9 / 155.8 | | | extracted |
+| Phase margin, 0.5 to 15 mA (loop) | 45 deg | 61.4 / 73.5 | 60.7 / 64.0 | 78.0 / 74.0 | extracted |
+| Phase margin at no load (loop) | 45 deg | 81.6 / 78.2 | 84.4 / 81.1 | 69.0 / 66.5 | extracted |
+| Start under 1.1 units: VOUT from VREF once in the 2 % band (step) | 5 % | 1.15 / 1.82 | 1.61 / 1.90 | 1.98 / 10.96 (pending) | extracted |
+| Start under 1.1 units: units switched off before the step (step) | 0 | 0 / 0 | 0 / 0 | 0 / 8 (pending) | extracted |
 | Units moved by a half-unit step / reverse steps (step) | 1 / 0 | 1 / 0 both VREF | 1 / 0 both VREF | 1 / 0 both VREF | extracted |
-| Loop latency in the step (step, printed) | | 2.99 / 3.00 ns | 4.00 / 4.90 ns | 1.67 / 2.21 ns | extracted |
+| Loop latency in the step (step, printed) | | 2.55 / 2.76 ns | 3.97 / 4.67 ns | 1.93 / 2.05 ns | extracted |
 | Comparator release at 30 mV, up / dn (window_delay) | 3 ns | 1.92 / 1.84 | 2.46 / 2.37 | 1.79 / 1.79 | extracted |
 | Units on during a 2 us ramp (powerup, 10 samples a corner) | 0 | 0 | 0 | 0 | extracted |
-| Units on during a 20 us ramp (powerup_slow, VREF 0.9 V) | 0 | 16 (pending) | 0 | 16 (pending) | extracted |
-| Units after 5 mA following the 20 us ramp (powerup_slow, VREF 0.9 V) | 3 | | 4 | | extracted |
-| Stage delay at code 10 (register) | 6 ns | 4.96 | 5.94 | 4.84 | schematic |
+| Units on while the clear holds, 20 us ramp (powerup_slow, VREF 0.9 V) | 0 | 0 | 0 | 0 | extracted |
+| VOUT over VREF during and after the 20 us ramp (powerup_slow) | 5 % | 3.85 | 3.48 | 1.15 | extracted |
+| VOUT error with 5 mA after the 20 us ramp (powerup_slow) | 2 % | 0.062 | 0.004 | 0.362 | extracted |
+| VIN at the release of the clear, 20 us ramp (powerup_slow, printed) | | 0.755 V | 1.016 V | 0.526 V | extracted |
+| Units after 5 mA following the 20 us ramp (powerup_slow) | 3 | | 4 | | extracted |
+| Stage delay at code 10 (register) | 6 ns | 4.96 | 5.95 | 4.84 | schematic |
 | Lockout (register) | 15 to 30 ns | 22.6 | 24.2 | 21.8 | schematic |
 | Residue at the vctrl floor (ota_floor) | 2.3 units | | 2.53 / 2.69 | | extracted |
-| OTA offset, 3 sigma (ota_offset, 30 samples, VREF 0.6 V) | 6 mV | -2.11 to 2.24 | -2.15 to 2.08 | -4.13 to 0.09 | extracted |
-| dn edge / up edge, all corners and VREF (edges, 60 samples) | 0.15 to 0.3 / 1.5 to 1.6 units | 0.205 to 0.293 / 1.415 to 1.659, 32 outside (pending) | | | extracted |
+| OTA offset, 3 sigma (ota_offset, 30 samples, VREF 0.6 V) | 6 mV | -2.56 to 2.32 | -2.64 to 2.20 | -4.65 to 0.22 | extracted |
+| dn edge / up edge, all corners and VREF (edges, 60 samples) | 0.15 to 0.3 / 1.5 to 1.6 units | 0.201 to 0.284 / 1.402 to 1.674, 34 outside (pending) | | | extracted |
 
 The release figures are the worst of both VREF. The planted fault fault_clear is caught by register_fill. The
-`.ci/run` of commit de2b09b ended with core SIGNOFF PASS and lovtrak SIGNOFF FAIL, exit status 2, after 4888 s
-against a target of 30 minutes: every row passed or stood on the pending list, but the pending rows step_units and
-step_reverse had nothing left under them, because the step at ss, VREF 0.6 V now finishes. Commit e839be8 takes
-them off the list and lists the unit cycling before that step as settling_cycle. On commit e839be8 `signoff run
-signoff/lovtrak.toml` was rerun in a fresh clone (26 measurement tests passed, 30 of 34 rows met, the other four on the list, fault_clear caught, SIGNOFF OPEN, exit status 0, 3623 s); the core's inputs are the same as in de2b09b.
+stretch rows are printed and not met: droop 114.8 mV at ff against 80 mV, and 155.9 uA at tt against 100 uA.
 
 ## 3 Use
 
