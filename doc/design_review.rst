@@ -294,10 +294,11 @@ checked against the extracted core where a bench covers it.
    * - V1
      - ss, VREF 0.9 V: the replicas can hold their drains at VREF only once VIN passes VREF (1.67 us), which
        leaves 0.33 us of ramp, so the edges might not be ready when the clear releases
-     - serious (estimate)
-     - None needed on the extracted core: VOUT arrives at 3.6 us, no unit switches before the step and VOUT stays
-       within 1.92 % of VREF once in band (step, ss, VREF 0.9 V)
-     - ``start_excursion``, ``start_turn_offs``
+     - serious
+     - At ss it does not occur: VOUT arrives at 3.6 us, no unit switches before the step and VOUT stays within
+       1.90 % of VREF once in band. At ff it does: the first fall of up releases the clear at 1.37 us, before the
+       thresholds settle at about 3.1 us, and VOUT moves by 10.96 % (step, extracted core). Open (section 6)
+     - ``start_excursion``, ``start_turn_offs`` (pending at ff, VREF 0.9 V)
    * - V2
      - Miller capacitors four times larger slew the servos four times slower, and the servos move mainly at
        start-up
@@ -338,9 +339,11 @@ CI on the extracted core.
    * - T1
      - A start-up under 1.1 units at ss, VREF 0.6 V cycled unit 0 from 3.61 to 4.26 us with VOUT between 0.558
        and 0.866 V, and no row judged the start
-     - Window replicas referenced to VREF (section 4), and rows for the start under load at every corner and VREF
+     - Window replicas referenced to VREF (section 4), and rows for the start under load at every corner and VREF.
+       Met at five of six points. At ff, VREF 0.9 V the clear still releases before the thresholds settle
+       (section 6)
      - ``start_excursion`` (within 5 % of VREF once in the 2 % band), ``start_turn_offs`` (no unit off again
-       before the step)
+       before the step), both pending at ff, VREF 0.9 V
    * - T2
      - powerup_slow_off counted the units that the loop turns on in dropout after the clear releases under VREF,
        so it judged the dropout, not the register's power-up state, and at ff the release at VIN 0.51 V was not
@@ -360,8 +363,9 @@ CI on the extracted core.
      - ``droop``, ``iq``
    * - T5
      - The sign-off used about 16,200 s of ngspice CPU against a 7,200 s ceiling for the whole of CI
-     - Benches that simulate less: DC sweeps for the offsets and edges, and shorter runs (design notes, section 6)
-     - CPU time printed by ``.ci/run``
+     - Benches that simulate less: DC sweeps for the offsets and edges, and shorter runs (design notes, section 6).
+       The CI run of commit 6bdea91 took 11,857 s, so the ceiling is not met yet
+     - CPU time printed by ``.ci/run``, pending ``ci_time``
 
 6 Clear released by the timer alone, reviewed and not built
 ===========================================================
