@@ -685,9 +685,10 @@ released when up first fell, as VOUT arrived, so the up edge lay under the load 
 
 The window's sense pin (now named vref) is tied to VREF at the top level instead of VOUT. VREF is present from the
 start, so the replicas settle during the input ramp, and the thresholds no longer move with droops and unit
-handovers. At ss, VREF 0.6 V vth_lo is within 12 mV of its final value by 3.2 us, the clear releases at 3.65 us,
-no unit switches before the step, and VOUT stays within 1.41 % of VREF once it has entered the 2 % band (step
-bench on the extracted core, design review section 4). The replicas now see VIN - VREF where the pass devices see
+handovers. At ss, VREF 0.6 V vth_lo is within 12 mV of its final value by 3.2 us (trial run with every threshold
+node saved), and in the CI run of commit 6bdea91 the clear releases at 3.61 us, no unit switches before the step,
+and VOUT stays within 1.61 % of VREF once it has entered the 2 % band (step bench on the extracted core, design
+review section 4). At ff, VREF 0.9 V the start still fails (design review, section 6). The replicas now see VIN - VREF where the pass devices see
 VIN - VOUT. The two differ by the regulation error, under 0.62 % (6 mV at most), which moves an edge by under 0.01
 unit. The droop printed at ss, VREF 0.6 V (the row is at VREF 0.9 V) moved from 129.5 to 139.0 mV between the
 CI runs of commits de2b09b and 6bdea91, which also differ by the sink change of 4.15.
@@ -695,9 +696,11 @@ CI runs of commits de2b09b and 6bdea91, which also differ by the sink change of 
 Trials that were not taken:
 
 - Miller capacitors four times larger in both servos (0.6 to 2.4 pF and 0.1 to 0.4 pF) remove the overshoot at
-  tt, ss and ff, but slew the servos four times slower. With VOUT still as the reference, the step bench at ss,
-  VREF 0.6 V released the clear at 3.65 us with vth_lo at 0.26 V and rising, up fired, and ngspice stopped with a
-  time step too small at 3.72 us in the cycle that followed (4.70 us with the bench's load unchanged).
+  tt, ss and ff, but slew the servos four times slower. With VOUT still as the reference and the load of the next
+  trial, the step bench at ss, VREF 0.6 V released the clear at 3.65 us with vth_lo at 0.26 V and rising, up
+  fired, and ngspice stopped with a time step too small at 3.72 us ("trouble with node vin") in the cycle that
+  followed. With the bench's own load it stopped the same way at 4.70 us. Both stops fell inside that cycle of
+  unit handovers, which the VREF reference removes.
 - A load that falls to zero below 50 mV of VOUT keeps VOUT at 0 V instead of -0.82 V before the OTA starts. The
   cycle remained (vth_lo 0.11 to 0.28 V until 4.6 us), so the bench keeps its ideal load.
 - A settle hold of about 1.7 us after up first falls, with a longer backstop timer, was reviewed and not built,
@@ -716,8 +719,9 @@ the gates read as logic levels once VIN is above 0.6 V, and two rows follow the 
 most 5 % over VREF during and after the ramp (powerup_slow_overshoot), and the 5 mA load served within 2 % at the
 end (powerup_slow_served). The release is the last fall of the clear below VIN/2 after it has been asserted with
 VIN above 0.4 V. A run in which it is not found fails. At ff the detector leaks and the clear releases on its timer
-at VIN 0.526 V (7.97 us). No unit is on before that, VOUT peaks 1.18 % over VREF as the loop leaves dropout, and
-the load is served within 0.36 % (powerup_slow at ff, extracted core).
+at VIN 0.526 V (7.97 us). No unit is on before that, VOUT peaks 1.15 % over VREF as the loop leaves dropout, and
+the load is served within 0.36 % (powerup_slow at ff, extracted core, CI run of commit 6bdea91). At tt and ss the
+peaks are 3.85 and 3.48 % and the releases come at VIN 0.755 and 1.016 V.
 
 4.14 Figures read from the simulator's points
 ---------------------------------------------
@@ -737,7 +741,8 @@ margin. At no load at ff the residue's leakage at the highest vctrl the OTA can 
 10 uA minimum-load sink, VOUT sat 1.8 mV over VREF with the OTA against its top rail, and the OTA first had to leave
 that rail before vctrl could fall. Extra sink current taken from VOUT (an ideal source in a trial netlist) gave a
 droop of 114.4, 111.2 and 99.7 mV for 3, 5 and 15 uA. The minimum-load sink is now 12 uA (12 fingers against 10,
-2.4 times ibias), which gives 115.1 mV at ff, VREF 0.9 V (reg to 9.2 us, extracted core) and costs about 3 uA at tt.
+2.4 times ibias), which gives 114.8 mV at ff, VREF 0.9 V and 155.8 uA at tt (reg on the extracted core, CI run of
+commit 6bdea91), about 3 uA more than before.
 
 With 13 fingers ngspice stopped at 9.0514 us in the same run, 22 ns after the first unit was removed at the 15 to 5
 mA release. Every node saved to the stop shows the lockout timer's hold node falling at 40 mV/ns into its Schmitt
