@@ -18,7 +18,7 @@ NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export PDK_ROOT
 
-.PHONY: all netlist sim corners crossings mc model layout layout-draw datasheet check-args test unit signoff pending clean
+.PHONY: all netlist sim corners crossings mc model layout layout-draw extract datasheet check-args test unit signoff pending clean
 
 all: netlist
 
@@ -56,19 +56,19 @@ AT := --at vref=$(VREF) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(V
 # Simulation
 # ----------------------------------------------------------------------------
 
-sim: check-args netlist
+sim: check-args extract
 	signoff sim $(CONFIG) reg --corner $(CORNER) $(AT)
 
-corners: netlist
+corners: extract
 	signoff sim $(CONFIG) reg loop step edges --corner tt,ss,ff --at vref=0.6,0.9
 
-mc: check-args netlist
+mc: check-args extract
 	signoff sim $(CONFIG) offset ota_offset edges --corner $(CORNER) $(AT) --samples 30
 
 # The crossings run outside CI and their results are recorded in doc/crossings.rst.
 CROSSINGS := ss_hot,ff_cold,ff_low,ss_passive_fast,ff_passive_slow
 
-crossings: netlist layout-draw
+crossings: extract
 	-signoff sim benches/crossings.toml ota_floor edges --corner $(CROSSINGS) \
 	    --at vref=0.6,0.9 --samples 2 -j $$(nproc) --out build/crossings/blocks
 	signoff sim benches/crossings.toml stage_delay register --corner $(CROSSINGS) -j $$(nproc) \
@@ -79,16 +79,21 @@ model datasheet:
 
 # Drawn core: residue_ota and window from layout/core.tcl, then DRC, LVS,
 # extraction and the benches on the extracted cells
-layout: netlist layout-draw
+layout: netlist extract
 	klayout -zz -r layout/plot.py
-	signoff extract signoff/core.toml
 	signoff run signoff/core.toml -j $$(nproc)
 
 layout-draw:
-	rm -rf build/layout
+	rm -rf build/layout build/extracted build/merged
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null
 	@test -f build/layout/residue_ota.mag && test -f build/layout/window.mag \
 	  || { echo "layout/core.tcl wrote no cells"; exit 1; }
+
+# The OTA's extraction with its parallel long fingers merged, which every bench simulates
+extract: netlist layout-draw
+	signoff extract layout/extract.toml residue_ota --to build/extracted
+	@mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/residue_ota.spice build/merged/residue_ota.spice
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -99,7 +104,7 @@ test: netlist unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout-draw
+signoff: netlist extract
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config -j $$(nproc) || status=1; \
 	done; exit $$status

@@ -18,13 +18,13 @@ cref   vref 0 1p
 xdut   vin 0 vout vref ibias_ota ibias_win dly1 dly0 lovtrak
 
 * load profile
-iload  vout 0 pwl(0 0 6u 0 6.1u 15m 9u 15m 9.1u 5m 13u 5m 13.1u 0.5m 16u 0.5m)
+iload  vout 0 pwl(0 0 6u 0 6.1u 15m 8u 15m 8.1u 5m 10.5u 5m 10.6u 0.5m 12u 0.5m)
 
 .save v(vout) v(vin) i(vsup) v(refin) v(xdut.vctrl)
 +     v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7)
 +     v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12) v(xdut.g13) v(xdut.g14) v(xdut.g15)
 
-.tran 1n 16u 0 2n
+.tran 1n 12u 0 2n
 
 .control
 set wr_singlescale

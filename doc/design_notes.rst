@@ -413,6 +413,18 @@ The kit's MIM model in the bench in place of the plain capacitor gave the same f
 the register run at the ss_passive_fast crossing then stopped at 128 ns during the supply ramp with no node moving,
 so the bench keeps a plain capacitor of the MIM's value.
 
+3.11 Schmitt triggers that snapped inside a long time step
+-----------------------------------------------------------
+
+With a 10 ns step limit in the powerup bench, ss sample 7 stopped with a time step too small at 3.53013 us (trial
+outside CI, extracted core). Every node saved up to the stop shows the release timer's Schmitt trigger on its way to
+trip: expiry rose at 5.5 mV/ns through 0.72 V, and the inner node x5 and the output expiryb, with every device on
+them off, had been lifted by gate coupling to 17 and 7 mV above VIN. The step then landed in the snap. itl4 100,
+newtrunc and gmin 1e-11 stopped at the same time. 2 fF or 5 fF on the inner nodes and the output in place of the
+0.5 fF route let the run finish, so the inner nodes and the output of all three Schmitt triggers (supply detector,
+release timer and lockout timer) now carry 2 fF, a route of about 20 um. The same loads did not make larger steps
+safe elsewhere (6.7), so the step limit stays at 2 ns.
+
 4 Whole regulator
 =================
 
@@ -887,7 +899,86 @@ third and 40 %, but two ss runs stopped at 3.729 and 3.661 us, where the release
 5 mV/ns into its Schmitt trigger, so the limit stays at 2 ns. Units on, gate margin and release time agree within
 0.13 % at tt, ss and ff (tt sample 1: release 3.568 and 3.568 us, margin 0.3005 and 0.3001 V).
 
-6.6 Where the time goes now
+6.6 OTA fingers merged
+----------------------
+
+Magic writes every drawn finger as its own transistor, so the residue OTA's 40 schematic devices simulated as 349,
+each a model evaluation at every Newton iteration, in every bench that holds the OTA. `make extract` now takes
+Magic's extraction of the OTA (layout/extract.toml) and layout/merge_fingers.py writes the fingers that share gate,
+bulk, size and both diffusion nets back as one device with m, each finger keeping its share of the junctions. The
+result has 52 devices and every capacitor of the extraction, and signoff matches it against the schematic. Only
+channels of 0.5 um and longer are merged, which leaves the residue PMOS finger by finger. The kit draws one width
+and one length deviation for each instance, so a merged device carries the same deviation on all its fingers, as
+the schematic's m does; its threshold mismatch scales with m. The window stays as Magic extracts it, because
+merging its six groups of long fingers saved little and renumbered every mismatch draw of the comparators.
+
+On the loop bench at tt, VREF 0.9 V (trial outside CI, same netlists otherwise) every held case's phase margin
+moved by at most 0.02 degree (minimum 73.495 against 73.501, no load 78.213 against 78.219), and the run took 43 s
+against 79 s. Renumbering the instances draws other mismatch samples, so the OTA offset's 3 sigma is a new draw of
+the same statistic.
+
+6.7 Shorter load plateaus in reg
+--------------------------------
+
+The reg bench held 15 mA, 5 mA and 0.5 mA for 3, 4 and 3 us, and most of those points sat at the 2 ns step limit
+with nothing switching. The plateaus now last 2, 2.5 and 1.5 us and the run ends at 12 us instead of 16 us. Each
+steady window starts 1 us after its step and each error is the mean of the last 0.5 us. On the waveforms of the
+CI run of commit 6bdea91, the windows of the new profile give every plateau error within 0.0003 points of the old
+windows at all six points, and no switching in either. The ripple windows now start closer to their step, so at
+ss, VREF 0.9 V the 15 mA ripple reads 0.051 mV of settling tail against 0.0016 mV (limit 10 mV).
+
+The table compares the reg figures of that CI run with a run of the new profile on the merged OTA, with the
+Schmitt loads of 3.11 (runs outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (reg)
+     - tt, VREF 0.6 V
+     - tt, VREF 0.9 V
+     - ss, VREF 0.6 V
+     - ff, VREF 0.9 V
+   * - Droop (mV), old / new
+     - 86.52 / 86.92
+     - 89.54 / 89.97
+     - 138.99 / 138.91
+     - 114.80 / 115.27
+   * - Worst VOUT error (%), old / new
+     - 0.619 / 0.617
+     - 0.062 / 0.061
+     - 0.027 / 0.027
+     - 0.256 / 0.255
+   * - Quiescent current (uA), old / new
+     - 155.88 / 155.66
+     - 155.78 / 155.57
+     - 139.86 / 139.86
+     - 183.95 / 183.71
+   * - Run time (s of wall time on a shared machine), old / new
+     - 500 / 267
+     - 638 / 332
+     - 649 / 340
+     - 472 / 262
+
+6.8 Larger time steps tried
+---------------------------
+
+Three ways to take fewer time points were tried on the merged OTA and left out:
+
+- A 10 ns step limit in reg and powerup, with the Schmitt loads of 3.11 at 2 fF. reg ran through at tt and ff,
+  VREF 0.6 V, but stopped at ss at 1.40088 us (VREF 0.9 V), where the direction latch resolved on the rising
+  supply at VIN 0.75 V, and at 3.60224 us (VREF 0.6 V). Two of ten powerup runs at ss stopped near the release,
+  at 3.674 and 3.579 us.
+- ngspice's default trtol of 7 with the 2 ns limit. powerup at tt, sample 6 stopped at 3.47274 us with the release
+  timer's Schmitt trigger half way through its snap.
+- A limit that holds 2 ns only while the circuit switches. ngspice has no step limit that changes during a run.
+  Breakpoints from a dummy source every 2 ns cost about four time points each (101 corners in 200 ns added 428
+  points to a test circuit), and a gated sine source kept the step small after its gate closed.
+
+With the Schmitt loads at 2 fF the whole sign-off at the 2 ns limit and trtol 1 still stopped twice, in the
+release timer's Schmitt trigger (powerup, ff, sample 2, 3.11632 us) and in the lockout timer's (step, ff, VREF
+0.9 V, 2.18057 us, with hold falling at 9 mV/ns). At 10 fF (3.11) both runs finish.
+
+6.9 Where the time goes now
 ---------------------------
 
 The fresh-clone `.ci/run` of commit 6bdea91 used 11,857 s of CPU and 2074 s of wall time on 8 cores, against a

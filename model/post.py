@@ -16,9 +16,9 @@ GATES = [f"v(xdut.g{index})" for index in range(16)]
 # reg profile, s
 RAMP_END = 2e-6
 STEP_UP = 6e-6
-STEP_DOWN = 9e-6
-STEP_LIGHT = 13e-6
-RUN_END = 16e-6
+STEP_DOWN = 8e-6
+STEP_LIGHT = 10.5e-6
+RUN_END = 12e-6
 
 # a start-up that never settles prints this, above any limit
 NOT_SETTLED_US = 999.0
@@ -61,21 +61,22 @@ def reg_figures(waves):
     figures["droop_mv"] = measure.droop(time, vout, STEP_UP, 5.5e-6, STEP_DOWN) * 1e3
 
     plateaus = {
-        "error_15ma_pct": (8.0e-6, STEP_DOWN),
-        "error_5ma_pct": (12.0e-6, STEP_LIGHT),
-        "error_0p5ma_pct": (15.0e-6, RUN_END),
+        "error_15ma_pct": (STEP_DOWN - 0.5e-6, STEP_DOWN),
+        "error_5ma_pct": (STEP_LIGHT - 0.5e-6, STEP_LIGHT),
+        "error_0p5ma_pct": (RUN_END - 0.5e-6, RUN_END),
     }
     for name, (begin, end) in plateaus.items():
         figures[name] = measure.error_pct(measure.mean(time, vout, begin, end), vref)
     figures["vout_error_pct"] = max(figures[name] for name in plateaus)
 
-    figures["ripple_mv"] = measure.peak_to_peak(time, vout, 10e-6, STEP_LIGHT) * 1e3
-    figures["steady_switchings"] = measure.switchings(time, gates, vin, 10e-6, STEP_LIGHT)
-    figures["ripple_15ma_mv"] = measure.peak_to_peak(time, vout, 7.5e-6, STEP_DOWN) * 1e3
-    figures["switchings_15ma"] = measure.switchings(time, gates, vin, 7.5e-6, STEP_DOWN)
+    # steady windows start 1 us after each step, where the handover has settled
+    figures["ripple_mv"] = measure.peak_to_peak(time, vout, STEP_DOWN + 1e-6, STEP_LIGHT) * 1e3
+    figures["steady_switchings"] = measure.switchings(time, gates, vin, STEP_DOWN + 1e-6, STEP_LIGHT)
+    figures["ripple_15ma_mv"] = measure.peak_to_peak(time, vout, STEP_UP + 1e-6, STEP_DOWN) * 1e3
+    figures["switchings_15ma"] = measure.switchings(time, gates, vin, STEP_UP + 1e-6, STEP_DOWN)
 
-    level_5ma = measure.mean(time, vout, 12.0e-6, STEP_LIGHT)
-    figures["overshoot_mv"] = (measure.maximum(time, vout, STEP_DOWN, 10e-6) - level_5ma) * 1e3
+    level_5ma = measure.mean(time, vout, STEP_LIGHT - 0.5e-6, STEP_LIGHT)
+    figures["overshoot_mv"] = (measure.maximum(time, vout, STEP_DOWN, STEP_DOWN + 1e-6) - level_5ma) * 1e3
 
     figures["units_15ma"] = measure.units_on([gate[time <= STEP_DOWN] for gate in gates],
                                              vin[time <= STEP_DOWN])

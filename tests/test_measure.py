@@ -227,10 +227,12 @@ def test_first_time_interpolates_both_edges():
 # ----------------------------------------------------------------------------
 
 def _synthetic_reg(levels, vref=0.9):
-    time = np.arange(0, 16e-6 + 0.5e-9, 1e-9)
+    time = np.arange(0, post.RUN_END + 0.5e-9, 1e-9)
     vout = np.full_like(time, vref)
     vout[time < 2e-6] = vref * time[time < 2e-6] / 2e-6
-    for (begin, end), level in zip(((6.2e-6, 9e-6), (9.2e-6, 13e-6), (13.2e-6, 16.1e-6)), levels):
+    plateaus = ((post.STEP_UP + 0.2e-6, post.STEP_DOWN), (post.STEP_DOWN + 0.2e-6, post.STEP_LIGHT),
+                (post.STEP_LIGHT + 0.2e-6, post.RUN_END + 0.1e-6))
+    for (begin, end), level in zip(plateaus, levels):
         vout[(time >= begin) & (time <= end)] = level
     waves = {
         "time": time,

@@ -57,6 +57,10 @@ class Sheet:
         self.nmos(nx, a, "gnd", wn, why=why)
         self.nmos(y, a, nx, wn, why=why)
         self.nmos(nx, y, "vin", wn, why="hysteresis feedback: minimum")
+        # The inner nodes float while a slow input crosses. With less load the
+        # snap took well under a nanosecond and stopped ngspice inside a time step.
+        for net in (px, nx, y):
+            self.cpara(net, "gnd", "10f", why="snap of about 1 ns")
 
     def nand2(self, a, b, y, wp, wn, why=""):
         x = self.net()
