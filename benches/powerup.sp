@@ -34,7 +34,9 @@ xdut   vin 0 vout vref ibias_ota ibias_win dly1 dly0 lovtrak
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* Ten digits keep sub-picosecond steps at a Schmitt trigger's edge apart in the
+* written time column, which the measurements require to increase.
+option numdgt=10
 
 * Pause where the clear falls under VIN/2 and again 1 us later, so the run
 * follows the release wherever the controller puts it. The clear counts as

@@ -29,7 +29,9 @@ iload  vout 0 pwl(0 0 22u 0 22.1u 5m)
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* Ten digits keep sub-picosecond steps at a Schmitt trigger's edge apart in the
+* written time column, which the measurements require to increase.
+option numdgt=10
 run
 wrdata powerup_slow.dat v(vin) v(vout) v(refin) v(xdut.clr) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12) v(xdut.g13) v(xdut.g14) v(xdut.g15)
 .endc

@@ -15,6 +15,17 @@ Vin  vin  0  pwl(0 0 200n {vdd})
 Ibn  vin  vbn  2u
 Cbn  vbn  0    600f
 XMbn vbn  vbn  0  0  sg13_lv_nmos w=1u l=1u ng=1 m=1
+* servo state as the window holds it once its thresholds are valid: vbp at
+* 2 uA into its 4u/4u diode, the reference follower at 0.4 V through its
+* output resistance, each servo mirror at half of its 0.5 uA tail
+Vrs  rs_src 0  0.4
+Rrs  rs_src ref_shift 100k
+Ibp  vbp  0    2u
+XMbp vbp  vbp  vin  vin  sg13_lv_pmos w=4u l=4u ng=1 m=1
+Ium  vin  unit_mirror  0.25u
+XMum unit_mirror unit_mirror 0 0 sg13_lv_nmos w=0.5u l=8u ng=1 m=1
+Ilm  vin  low_mirror   0.25u
+XMlm low_mirror  low_mirror  0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 
 * code 10 through 10 kOhm
 Rd1  vin  d1   10k
@@ -34,7 +45,7 @@ Rdn  dnsrc dn  1k
 * ----------------------------------------
 * design under test
 * ----------------------------------------
-Xctl vin 0 up dn vbn g0 g15 en dir clr controller
+Xctl vin 0 up dn vbn vbp ref_shift unit_mirror low_mirror g0 g15 en dir clr controller
 Xreg vin 0 en dir clr d1 d0 vbn g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 shift_register
 
 * pass unit gates

@@ -38,7 +38,9 @@ bload  vout 0 i = {base} + {extra}*min(max((time - 5u)/100n, 0), 1)
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* Ten digits keep sub-picosecond steps at a Schmitt trigger's edge apart in the
+* written time column, which the measurements require to increase.
+option numdgt=10
 
 * unit current at this corner
 op

@@ -10,7 +10,7 @@ from logic_sheet import Sheet  # noqa: E402
 
 TARGET = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "controller.sch")
 
-P = dict(lockw=2.4, lockl=2.0, tmrl=28.0, tmrc=20.0)
+P = dict(lockw=2.4, lockl=2.0, tmrl=28.0, tmrc=14.0)
 for arg in sys.argv[1:]:
     k, v = arg.split("=")
     P[k] = float(v)
@@ -34,27 +34,51 @@ s.nmos("low", "sense", "gnd", 2.0, 0.5, why="trip: 0.64 V tt, 0.91 V ss -40 C")
 s.pmos("low", "gnd", "vin", 0.15, 4.0, why="weak load, keeps low asserted below trip")
 s.schmitt("low", "vok", 0.5, 0.3, why="schmitt: the detector node moves with the ramp")
 
+s.sec("servo state")
+s.note("Each threshold servo holds its replica at VREF only while both\nhalves of its input pair conduct. A copy of the left-half\nmirror is weighed against 15 % and 90 % of the 0.5 uA tail.")
+s.pmos("unit_few", "vbp", "vin", 0.3, 8.0, why="15 % of the servo tail")
+s.nmos("unit_few", "unit_mirror", "gnd", 0.5, 8.0, why="copy of the servo mirror")
+s.pmos("low_few", "vbp", "vin", 0.3, 8.0, why="15 % of the servo tail")
+s.nmos("low_few", "low_mirror", "gnd", 1.0, 2.0, why="copy of the servo mirror")
+s.note("The 90 % sources run through a copy of the servo pair's\nreference device, so they lose headroom with the servo tail.\nOtherwise a starved tail, all of it in the left half, reads as\nshared at low VIN.")
+s.pmos("unit_source", "vbp", "vin", 0.9, 4.0, why="90 % of the servo tail")
+s.pmos("unit_most", "ref_shift", "unit_source", 2.0, 2.0, why="copy of the servo pair")
+s.nmos("unit_most", "unit_mirror", "gnd", 0.5, 8.0, why="copy of the servo mirror")
+s.pmos("low_source", "vbp", "vin", 0.9, 4.0, why="90 % of the servo tail")
+s.pmos("low_most", "ref_shift", "low_source", 2.0, 2.0, why="copy of the servo pair")
+s.nmos("low_most", "low_mirror", "gnd", 1.0, 2.0, why="copy of the servo mirror")
+
+s.sec("thresholds valid")
+s.note("Every gate is skewed toward not valid, so a detector node that\nhas not settled, or a supply too low for the logic, reads invalid.")
+s.nor2("unit_few", "low_few", "fed", 0.5, 0.6, why="skewed: low trip")
+s.inv("unit_most", "unit_short", 0.6, 0.15, why="skewed: high trip")
+s.inv("low_most", "low_short", 0.6, 0.15, why="skewed: high trip")
+s.nor2("unit_short", "low_short", "headroom", 0.5, 0.6, why="skewed: low trip")
+s.nand3("fed", "headroom", "vok", "validb", 0.5, 0.6, why="3 in series: 2x minimum")
+s.inv("validb", "valid", 0.3, 0.5, why="skewed: valid low at power-up")
+
 s.sec("release timer")
-s.pmos("timer", "vok", "vin", 0.5, why="holds the timer reset below trip")
-s.nmos("timer", "vok", "tsink", 0.5, why="starts the timer at trip")
-s.nmos("tsink", "vbn", "gnd", 1.0, P["tmrl"], why="starved: about 2 uA / 28, 2 us")
+s.note("A low valid precharges the timer through the PMOS switch, so\nevery loss of valid starts the full timer again.")
+s.pmos("timer", "valid", "vin", 0.5, why="precharge while not valid")
+s.nmos("timer", "valid", "tsink", 0.5, why="starts the timer once valid")
+s.nmos("tsink", "vbn", "gnd", 1.0, P["tmrl"], why="starved: about 2 uA / 28")
 s.pmos("expiry", "timer", "vin", 0.5, why="fires at vin - timer = |vtp|")
 s.nmos("expiry", "vin", "gnd", 0.15, 4.0, why="weak: holds expiry low")
 s.schmitt("expiry", "expiryb", 0.5, 0.3, why="schmitt: expiry rises at the timer's pace")
 s.inv("expiryb", "timed", 0.5, 0.3, why="minimum logic")
 
 s.sec("first fall of up")
-s.note("Both latches are skewed toward reset. At hot corners the\ndetector leaks and never reads low, so only the skew sets them.")
-s.nor2("low", "armedb", "armed", 0.3, 1.0, why="skewed: armed low at power-up")
+s.note("Both latches are held reset while the thresholds are not valid,\nso only a fall of up that follows valid releases the clear.")
+s.nor2("validb", "armedb", "armed", 0.3, 1.0, why="skewed: armed low at power-up")
 s.nor2("up", "armed", "armedb", 1.0, 0.3, why="skewed: armedb high at power-up")
 s.nand2("armed", "upb", "fallb", 0.5, 0.5, why="minimum logic")
 s.inv("fallb", "fall", 0.5, 0.3, why="minimum logic")
-s.nor2("low", "fellb", "fell", 0.3, 1.0, why="skewed: fell low at power-up")
+s.nor2("validb", "fellb", "fell", 0.3, 1.0, why="skewed: fell low at power-up")
 s.nor2("fall", "fell", "fellb", 1.0, 0.3, why="skewed: fellb high at power-up")
 
 s.sec("clear")
-s.nor2("timed", "fell", "clrq", 1.0, 0.5, why="clr = !(timed | fell)")
-s.inv("clrq", "clrn", 0.5, 0.3, why="minimum logic")
+s.nor2("timed", "fell", "clrq", 1.0, 0.5, why="clrq = !(timed | fell)")
+s.nor2("clrq", "validb", "clrn", 1.0, 0.3, why="clr = !(valid & (timed | fell))")
 s.inv("clrn", "clr", 2.0, 1.0, why="16 stage inputs plus wire, 70 fF")
 s.cpara("clr", "gnd", "20f", why="wire along the register")
 
@@ -89,8 +113,9 @@ s.cpara("en", "gnd", "20f", why="wire along the register")
 
 s.sec("timer capacitor")
 s.note("The timer cap is tied to vin to hold the timer node\nat vin while the supply ramps.")
-s.cmim("vin", "timer", P["tmrc"], P["tmrc"], why="%gx%g um: 2 us with tsink" % (P["tmrc"], P["tmrc"]), name="CT")
+s.cmim("vin", "timer", P["tmrc"], P["tmrc"], why="%gx%g um: 0.8 us with tsink" % (P["tmrc"], P["tmrc"]), name="CT")
 
-ports = [("iopin", "vin"), ("iopin", "gnd"), ("ipin", "up"), ("ipin", "dn"), ("ipin", "vbn"),
+ports = [("iopin", "vin"), ("iopin", "gnd"), ("ipin", "up"), ("ipin", "dn"), ("ipin", "vbn"), ("ipin", "vbp"),
+         ("ipin", "ref_shift"), ("ipin", "unit_mirror"), ("ipin", "low_mirror"),
          ("ipin", "first"), ("ipin", "last"), ("opin", "en"), ("opin", "dir"), ("opin", "clr")]
 s.write(TARGET, ports)
