@@ -17,7 +17,7 @@ bwin   vin ibias_win i = {ibias}*(1 - exp(-max(v(vin) - v(ibias_win), 0)/0.05))
 
 * residue loop and window, no unit on
 xota   vin 0 vref vout vout ibias_ota vctrl residue_ota
-xwin   vin 0 vref vctrl ibias_win up dn vbn vbp ref_shift unit_mirror low_mirror window
+xwin   vin 0 vref vctrl ibias_win up dn vbn vbp unit_mirror low_mirror window
 xcout  vout 0 cap_cmim w=25.8u l=25.8u m=100
 
 * next-stage loads: controller inputs and the delay-cell bias line

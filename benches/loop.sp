@@ -23,7 +23,7 @@ Xcout  vout 0 cap_cmim w=25.8u l=25.8u m=100
 Iload  vout 0 dc {iload}
 
 * window on vctrl, with its output and delay-bias loads
-Xwin    vin 0 vref vctrl ibias_win up dn vbn vbp ref_shift unit_mirror low_mirror window
+Xwin    vin 0 vref vctrl ibias_win up dn vbn vbp unit_mirror low_mirror window
 Xupld   up  0 cparasitic C=10f
 Xdnld   dn  0 cparasitic C=10f
 Vstarve starve 0 {vdd/2}

@@ -68,7 +68,7 @@ Rramp     ramp      vctrl  1k
 * ----------------------------------------------------------------------------
 * Block and its loads
 * ----------------------------------------------------------------------------
-Xwin    vin 0 vref vctrl ibias up dn vbn vbp ref_shift unit_mirror low_mirror window
+Xwin    vin 0 vref vctrl ibias up dn vbn vbp unit_mirror low_mirror window
 Xupld   up  0 cparasitic C=10f
 Xdnld   dn  0 cparasitic C=10f
 Vstarve starve 0 {vdd/2}

@@ -15,11 +15,11 @@ Vin  vin  0  pwl(0 0 200n {vdd})
 Ibn  vin  vbn  2u
 Cbn  vbn  0    600f
 XMbn vbn  vbn  0  0  sg13_lv_nmos w=1u l=1u ng=1 m=1
-* servo state as the window holds it once its thresholds are valid: vbp at
-* 2 uA into its 4u/4u diode, the reference follower at 0.4 V through its
-* output resistance, each servo mirror at half of its 0.5 uA tail
-Vrs  rs_src 0  0.4
-Rrs  rs_src ref_shift 100k
+* reference and servo state as the window holds them once its thresholds are
+* valid: VREF through 1 kOhm, vbp at 2 uA into its 4u/4u diode, each servo
+* mirror at half of its 0.5 uA tail
+Vrefin refin 0   0.6
+Rrefin refin vref 1k
 Ibp  vbp  0    2u
 XMbp vbp  vbp  vin  vin  sg13_lv_pmos w=4u l=4u ng=1 m=1
 Ium  vin  unit_mirror  0.25u
@@ -45,7 +45,7 @@ Rdn  dnsrc dn  1k
 * ----------------------------------------
 * design under test
 * ----------------------------------------
-Xctl vin 0 up dn vbn vbp ref_shift unit_mirror low_mirror g0 g15 en dir clr controller
+Xctl vin 0 up dn vbn vbp vref unit_mirror low_mirror g0 g15 en dir clr controller
 Xreg vin 0 en dir clr d1 d0 vbn g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 shift_register
 
 * pass unit gates

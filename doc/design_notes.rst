@@ -749,6 +749,158 @@ mA release. Every node saved to the stop shows the lockout timer's hold node fal
 trigger, after time steps of 1 to 1.5 ns, the same event as in 4.10. Runs with 12 and 14 fingers passed that point.
 The stop is a time step taken into a regenerative edge and is not explained further.
 
+4.16 Clear held until the thresholds are valid
+----------------------------------------------
+
+At ff, VREF 0.9 V the first fall of up released the clear at 1.37 us, as VOUT arrived, while the window's servos
+were still slewing (design review, section 6). The clear now waits for the servos themselves. Each servo is a
+five-transistor amplifier on a 0.5 uA tail, and it holds its replica drain at VREF only while both halves of its
+input pair conduct. While it slews, or while its tail is starved, the left half carries next to nothing. While VIN
+is too low for the replica but not for the pair, the left half carries the whole tail.
+
+The window brings out vbp and the gates of both servo mirrors (unit_mirror, low_mirror) as ports, and the
+controller reads VREF. In the controller one copy of each mirror device carries the current of the left half. A
+PMOS mirror repeats that current into two nodes, where NMOS mirrors sink 15 % and 90 % of the tail, taken from
+PMOS sources on vbp. Above 15 % the servo is fed, and under 90 % it is not short. The 90 % source runs through a
+copy of the servo pair's reference half, driven by a follower of VREF of its own, so that it loses headroom at the
+same VIN as the servo tails. Without that device a starved tail, all of it in the left half, read as shared at ff
+from VIN 0.66 to 1.06 V (window and controller alone, schematic, 2 us ramp). On ref_shift itself the copy fed back
+into both servos and cost the lower one 4 degrees of phase margin at ss.
+
+The signal valid is asserted when both servos are fed and neither is short, and the supply detector reads VIN up.
+Every gate on that path is skewed toward not valid. While valid is low the timer node is precharged to VIN through
+a PMOS switch, the two latches of the first-fall path are held reset and the clear is forced, so every loss of
+valid re-arms the clear. Once valid is asserted the clear releases on the first fall of up or when the timer
+expires. The timer capacitor is 14 by 14 um instead of 20 by 20 um, and the timer runs 0.75 us at ff and 0.84 to
+0.88 us at tt and ss from valid. That covers the ringing left once both tails are shared. When valid rises, vth_lo
+is still 16 mV (ff, VREF 0.9 V) and 37 mV (ss, VREF 0.6 V) from its final value, and from the release on it stays
+within 0.1 and 8 mV (window and controller alone). The supply detector, which still leaks at 125 C, is kept as an
+extra condition only. The servo state alone reads not valid while VIN is low, at 125 C too.
+
+Two other detectors were tried. A test of the servo outputs against their rails cannot work, because the outputs
+are never at a rail during the ramp. sink_gate is pulled up through its 0.6 pF Miller capacitor by the rising
+replica drain (0.13 V at VIN 0.66 V, ff), and vth_lo settles at 0.17 V at ss, VREF 0.6 V. Copies of the mirror
+devices at a quarter to a tenth of their area load the mirror nodes less, but they read 0.13 to 1.37 of the left
+half over the corners (0.5 V on the drain, schematic window), so no 90 % threshold fits every corner.
+
+The copies load the servo mirror nodes, which set the servos' second pole. The table gives each servo's phase
+margin from an AC break of its loop on the schematic window at VREF 0.6 V, alone and with the controller attached.
+The lower servo loses up to 1.2 degrees and stays far below 45 degrees, as before (pending servo_stability).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unit-replica servo, alone / with controller (deg)
+     - Lower-threshold servo, alone / with controller (deg)
+   * - ss
+     - 27.5 / 26.7
+     - 11.6 / 10.9
+   * - tt
+     - 40.3 / 40.0
+     - 17.3 / 16.4
+   * - ff
+     - 55.7 / 55.8
+     - 27.0 / 25.9
+
+The detector draws about 2 uA at no load: the left-half current of each servo in its copy and in the 15 % branch,
+the two tail fractions, and the follower.
+
+The step bench now starts cleanly at every corner and VREF. The table gives its figures on the extracted core (runs
+outside CI, one at each point). The row figure includes the point at which VOUT enters the 2 % band, so it lies
+near 2 % wherever VOUT enters the band from below. The last column leaves out the first 100 ns after the entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VREF
+     - Release (us)
+     - start_excursion (%)
+     - start_turn_offs
+     - From 100 ns after entry (%)
+   * - tt, 0.6 V
+     - 3.586
+     - 1.830
+     - 0
+     - 0.144
+   * - tt, 0.9 V
+     - 3.463
+     - 1.579
+     - 0
+     - 0.046
+   * - ss, 0.6 V
+     - 3.526
+     - 1.827
+     - 0
+     - 0.089
+   * - ss, 0.9 V
+     - 3.449
+     - 1.608
+     - 0
+     - 0.029
+   * - ff, 0.6 V
+     - 3.817
+     - 1.988
+     - 0
+     - 0.649
+   * - ff, 0.9 V
+     - 3.686
+     - 1.975
+     - 0
+     - 0.324
+
+Every step run moves one unit with no reverse step after the half-unit step at 5 us. On the powerup bench (VREF at
+0, two samples at each corner) no unit comes on, and the clear releases at 3.60 to 3.68 us at tt, 3.52 to 3.61 us
+at ss and 3.76 to 3.83 us at ff. With VREF at 0 both inputs of each servo pair sit at ground, so the pairs share
+their tails and the release still comes. On the 20 us ramp the release now waits until VIN exceeds VREF by the
+servos' headroom. The table gives the figures of powerup_slow on the extracted core, with the release before the
+change in the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Units on while cleared
+     - Overshoot (%)
+     - Error at 5 mA (%)
+     - VIN at release (V)
+     - VIN at release before (V)
+   * - tt
+     - 0
+     - 3.869
+     - 0.062
+     - 1.157
+     - 0.755
+   * - ss
+     - 0
+     - 3.482
+     - 0.004
+     - 1.080
+     - 1.016
+   * - ff
+     - 0
+     - 1.146
+     - 0.362
+     - 1.217
+     - 0.526
+
+At ss the release comes 0.71 us after the end of the ramp, and the 5 mA load at 22 us still finds 4 units. At tt,
+VREF 0.9 V reg gives 158.4 uA of quiescent current (155.8 before) and a droop of 89.54 mV (89.5 before), and the
+register bench still meets its rows, with the clear released 0.9 ns after the fall of up.
+
+The first powerup_slow run at ff failed its measurement with time not increasing. At 18.0656 us the timer's
+expiry node rose into its Schmitt trigger and ngspice took steps of 0.4 ps, which seven digits could not tell
+apart. The reg, step, powerup and powerup_slow decks now write ten digits.
+
+Runs of the window and controller alone (schematic, no load) show the cases of the review that no bench covers
+yet. On a 100 us ramp at ff, 125 C and VREF 0.6 V, and at ss, 125 C and VREF 0.9 V, the supply detector reads VIN
+up from the start, but valid stays low until VIN reaches 0.76 and 1.03 V, and the clear releases 0.69 and 0.94 us
+later. A dip of VIN at ss, -40 C, VREF 0.9 V from 1.08 to 0.95 V and back over 1 us drops valid at 1.045 V and
+asserts the clear within 1 ns, and the clear releases again 1.18 us after VIN has returned. On the 2 us ramp at
+ff, VREF 0.9 V valid pulses for 8 ns at VIN 1.03 V while the unit servo passes from short to slewing, because its
+pair goes through balance on the way. The pulse is far shorter than the timer, and its fall precharges the timer
+again.
+
 5 Drawn core
 ============
 

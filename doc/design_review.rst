@@ -420,3 +420,68 @@ reading and hand estimates. The table gives each case.
 K1 decides the matter: the timer alone does not tie the release to valid thresholds, so the change was not built.
 The start rows at ff, VREF 0.9 V stay in the pending list until the release waits for a window that reports its
 thresholds valid.
+
+7 Clear qualified by the servo state
+====================================
+
+A release qualified by a comparator of 0.9 VIN against VREF, with the first-fall path removed, was reviewed by
+reading and by operating points of the kit's models, and was not built. The ratio trips below the 0.1 V that the
+replicas need at VREF 0.6 V, and its Vt detector gives no reset at 125 C. The design now starts the release from
+the servos' own state (design notes 4.16). The table gives the cases of that review with what the design does
+about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Q1
+     - The ratio leaves 67 mV over VREF at 0.6 V, under the replicas' 0.1 V, so on a 100 us ramp the timer expires
+       before the servos work at ss. No timer length or ratio fits both ends
+     - serious
+     - valid is taken from the current in the left half of each servo pair, which must lie between 15 and 90 % of
+       the tail, with the 90 % source starved as the servo tails are. The timer covers only the ringing left after
+       that (0.75 to 0.88 us). On a 100 us ramp at ff, VREF 0.6 V valid waits until VIN is 0.76 V
+     - ``start_excursion``, ``start_turn_offs`` at every corner and VREF. The 100 us ramp on the whole regulator
+       is not run (pending ``start_rows``)
+   * - Q2
+     - At 125 C the Vt detector leaks and reads VIN up, so nothing resets the timer or the latches
+     - serious
+     - A low valid precharges the timer to VIN through a PMOS switch, holds both latches reset and forces the
+       clear. Every gate from the detector nodes to valid is skewed toward not valid. The Vt detector is kept only
+       as an extra condition
+     - powerup at 125 C (ff), powerup_slow at ff. Window and controller alone on a 100 us ramp at ff and ss,
+       125 C (design notes 4.16)
+   * - Q3
+     - VREF that ramps with VIN or arrives after it
+     - moderate
+     - A servo-state start follows the reference that the servos see, but no run has VREF ramped with VIN yet
+     - pending ``start_rows``
+   * - Q4
+     - No bench starts under load on the 20 and 100 us ramps at VREF 0.6 and 0.9 V
+     - moderate
+     - The step bench covers the 2 us ramp under 1.1 units at every corner and VREF
+     - pending ``start_rows``
+   * - Q5
+     - A timer that runs short by its spread (about 13 % at 3 sigma) releases into the settling
+     - moderate
+     - The timer starts once the tails are shared, with vth_lo 16 mV (ff, VREF 0.9 V) and 37 mV (ss, VREF 0.6 V)
+       from its final value. From the release on it stays within 0.1 and 8 mV, and within 0.2 and 14 mV for a
+       timer 13 % short, against about 70 mV between vctrl and vth_lo under 1.1 units at ss (window and
+       controller alone). A short timer releases into ringing, not into a slewing servo
+     - ``start_excursion``, ``start_turn_offs``. Timer mismatch is not run
+   * - Q6
+     - If a falling qualifier does not re-arm the clear, a re-ramp at 125 C keeps the old code
+     - moderate
+     - Every fall of valid asserts the clear at once and restarts the timer. A dip from 1.08 to 0.95 V at ss,
+       VREF 0.9 V restarts the regulator, with the release 1.18 us after VIN returns
+     - Window and controller alone (design notes 4.16). No dip row yet (pending ``start_rows``)
+   * - Q7
+     - The plan's operation section still describes release on the first fall of up or after 2 us
+     - minor
+     - The design notes and this review describe the new release. The plan is kept outside the project
+     - None

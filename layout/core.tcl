@@ -183,7 +183,7 @@ set window_top {
    DUMMY:M140 M140 M141 M141 M140 DUMMY:M140 M145 M146 M154 M156 M155 M150 M152 M144 M139}
   {M41 M3 M4 M83 M6 M42 M43 M46 M84 M85 M88}
 }
-set window_ports  {vin gnd vref vctrl ibias up dn vbn vbp ref_shift unit_mirror low_mirror}
+set window_ports  {vin gnd vref vctrl ibias up dn vbn vbp unit_mirror low_mirror}
 set window_fast   {up_a up_b up_stage2 up_mirror up_inv up_hyst dn_a dn_b dn_stage2 dn_mirror dn_inv dn_hyst}
 set window_labels {vth_lo vth_hi}
 

@@ -90,8 +90,8 @@ def stack(x, y, top, bottom, gate, prefix, w, note):
 text(-400, -1000, "window.sch  window comparators and thresholds (written by xschem/generate/window.py)", 0.5)
 rule(-400, -950, 3200)
 ports = [("iopin", "vin"), ("iopin", "gnd"), ("ipin", "vref"), ("ipin", "vctrl"), ("ipin", "ibias"),
-         ("opin", "up"), ("opin", "dn"), ("opin", "vbn"), ("opin", "vbp"), ("opin", "ref_shift"),
-         ("opin", "unit_mirror"), ("opin", "low_mirror")]
+         ("opin", "up"), ("opin", "dn"), ("opin", "vbn"), ("opin", "vbp"), ("opin", "unit_mirror"),
+         ("opin", "low_mirror")]
 for index, (symbol, net) in enumerate(ports):
     lines.append(f"C {{{symbol}.sym}} -400 {-880 + 20 * index} 0 0 {{name=p{index + 1} lab={net}}}")
 

@@ -29,13 +29,13 @@ and window) is drawn by `layout/core.tcl` in Magic, passes the kit's DRC with no
 in LVS, and every regulator bench simulates its extraction. The pass array, the shift register and the controller
 stay schematic. The regulator settles after the 0 to 15 mA step at tt, ss and ff and both VREF with one unit per
 request (design notes 2.16, 4.9). The window's replicas are servoed to VREF, so its edges settle during the input
-ramp and a start under load switches no unit on and off (design notes 4.12). Every bench runs with one simulator
-setting (gear, reltol 1e-4, rshunt 1e10, trtol 1; design notes 4.10), and every figure is read from the
-simulator's own time points (design notes 4.14). The offsets and edges are found by DC sweeps (design notes,
+ramp, and the clear holds the register until both threshold servos are in regulation, so a start under load
+switches no unit on and off (design notes 4.12, 4.16). Every bench runs with one simulator setting (gear, reltol
+1e-4, rshunt 1e10, trtol 1; design notes 4.10), and every figure is read from the simulator's own time points
+(design notes 4.14). The offsets and edges are found by DC sweeps (design notes,
 section 6), and `.ci/run` prints its wall time and its CPU time, children included, against a budget of 7200 s.
-Still open: the window's up edge, a start under load at ff with VREF 0.9 V, where the clear releases before the
-thresholds are valid, the stability of the threshold servos, the CPU budget of CI (11,857 s against 7,200 s), the
-Python model and its yield, the Ahuja fault and the datasheet. Every row that is not met, and every part that is not built, is listed in
+Still open: the window's up edge, start-up rows for slow ramps under load, the stability of the threshold servos,
+the CPU budget of CI (11,857 s against 7,200 s), the Python model and its yield, the Ahuja fault and the datasheet. Every row that is not met, and every part that is not built, is listed in
 `signoff/pending`, which CI prints.
 
 ## 2 Results
@@ -92,8 +92,13 @@ met, and the other five (edge_up, start_excursion, start_turn_offs, model_droop,
 | OTA offset, 3 sigma (ota_offset, 30 samples, VREF 0.6 V) | 6 mV | -2.56 to 2.32 | -2.64 to 2.20 | -4.65 to 0.22 | extracted |
 | dn edge / up edge, all corners and VREF (edges, 60 samples) | 0.15 to 0.3 / 1.5 to 1.6 units | 0.201 to 0.284 / 1.402 to 1.674, 34 outside (pending) | | | extracted |
 
-The release figures are the worst of both VREF. The planted fault fault_clear is caught by register_fill. The
-stretch rows are printed and not met: droop 114.8 mV at ff against 80 mV, and 155.9 uA at tt against 100 uA.
+The release figures are the worst of both VREF. Since that run the clear waits for the threshold servos (design
+notes 4.16). Runs outside CI on the extracted core give the start under 1.1 units within 1.58 to 1.99 % of VREF
+with no unit switched off at all six points (within 0.03 to 0.65 % from 100 ns after VOUT enters the band), no
+unit on during the 2 us ramp at tt, ss and ff (two samples each), releases on the 20 us ramp at VIN 1.157, 1.080
+and 1.217 V with overshoots of 3.87, 3.48 and 1.15 %, and 158.4 uA of quiescent current at tt. The planted fault
+fault_clear is caught by register_fill. The stretch rows are printed and not met: droop 114.8 mV at ff against
+80 mV, and 155.9 uA at tt against 100 uA.
 
 ## 3 Use
 
