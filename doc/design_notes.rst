@@ -888,6 +888,15 @@ At ss the release comes 0.71 us after the end of the ramp, and the 5 mA load at 
 VREF 0.9 V reg gives 158.4 uA of quiescent current (155.8 before) and a droop of 89.54 mV (89.5 before), and the
 register bench still meets its rows, with the clear released 0.9 ns after the fall of up.
 
+The whole regulator was also run on a 100 us ramp at VREF 0.6 V under 1.1 units from the start, outside any bench
+(extracted core, 20 ns step limit). At ss, -40 C valid rises at VIN 0.917 V and the clear releases at 85.81 us and
+VIN 0.926 V, with no unit on before. VOUT then sits at 0.572 V in dropout, so up adds two units, VOUT rises to
+0.745 V (24 % over VREF), and five turn-offs follow before VOUT settles at 86.1 us. After the ramp VOUT is within
+0.09 % of VREF. The excursion comes from the switched loop leaving dropout, not from the thresholds, which are within
+about 20 mV then. At ff, 125 C ngspice stopped at 58.236 us with a time step too small on vin, 0.67 us after valid
+rose at VIN 0.759 V, where the release timer expires. That is the stop of a time step taken into the timer's Schmitt
+trigger (4.10, 6.5), and it is not mended yet.
+
 The first powerup_slow run at ff failed its measurement with time not increasing. At 18.0656 us the timer's
 expiry node rose into its Schmitt trigger and ngspice took steps of 0.4 ps, which seven digits could not tell
 apart. The reg, step, powerup and powerup_slow decks now write ten digits.

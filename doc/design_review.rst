@@ -446,8 +446,9 @@ about each.
      - valid is taken from the current in the left half of each servo pair, which must lie between 15 and 90 % of
        the tail, with the 90 % source starved as the servo tails are. The timer covers only the ringing left after
        that (0.75 to 0.88 us). On a 100 us ramp at ff, VREF 0.6 V valid waits until VIN is 0.76 V
-     - ``start_excursion``, ``start_turn_offs`` at every corner and VREF. The 100 us ramp on the whole regulator
-       is not run (pending ``start_rows``)
+     - ``start_excursion``, ``start_turn_offs`` at every corner and VREF. On the 100 us ramp under 1.1 units at
+       ss VOUT rises 24 % over VREF as the loop leaves dropout, and at ff ngspice stops at the timer's expiry
+       (pending ``start_rows``)
    * - Q2
      - At 125 C the Vt detector leaks and reads VIN up, so nothing resets the timer or the latches
      - serious
