@@ -894,8 +894,10 @@ VIN 0.926 V, with no unit on before. VOUT then sits at 0.572 V in dropout, so up
 0.745 V (24 % over VREF), and five turn-offs follow before VOUT settles at 86.1 us. After the ramp VOUT is within
 0.09 % of VREF. The excursion comes from the switched loop leaving dropout, not from the thresholds, which are within
 about 20 mV then. At ff, 125 C ngspice stopped at 58.236 us with a time step too small on vin, 0.67 us after valid
-rose at VIN 0.759 V, where the release timer expires. That is the stop of a time step taken into the timer's Schmitt
-trigger (4.10, 6.5), and it is not mended yet.
+rose at VIN 0.759 V, where the release timer expires. The bench's ideal load then holds VOUT at -0.75 V through the
+junctions, because the residue cannot carry 1.1 units at that VIN. Without the load the same run passes the expiry
+and releases at 58.18 us and VIN 0.768 V. The stop is a time step taken into the timer's Schmitt trigger (4.10,
+6.5) with that load on VOUT, and it is not mended yet.
 
 The first powerup_slow run at ff failed its measurement with time not increasing. At 18.0656 us the timer's
 expiry node rose into its Schmitt trigger and ngspice took steps of 0.4 ps, which seven digits could not tell
