@@ -849,10 +849,11 @@ near 2 % wherever VOUT enters the band from below. The last column leaves out th
      - 0
      - 0.324
 
-Every step run moves one unit with no reverse step after the half-unit step at 5 us. On the powerup bench (VREF at
-0, two samples at each corner) no unit comes on, and the clear releases at 3.60 to 3.68 us at tt, 3.52 to 3.61 us
-at ss and 3.76 to 3.83 us at ff. With VREF at 0 both inputs of each servo pair sit at ground, so the pairs share
-their tails and the release still comes. On the 20 us ramp the release now waits until VIN exceeds VREF by the
+Every step run moves one unit with no reverse step after the half-unit step at 5 us. Two mismatch samples each at
+ff, VREF 0.9 V and at ss, both VREF, give 1.37 to 1.99 %, releases at 3.38 to 3.69 us and no turn-off. On the
+powerup bench (VREF at 0, two samples at each corner) no unit comes on, and the clear releases at 3.60 to 3.68 us
+at tt, 3.52 to 3.61 us at ss and 3.76 to 3.83 us at ff. With VREF at 0 both inputs of each servo pair sit at
+ground, so the pairs share their tails and the release still comes. On the 20 us ramp the release now waits until VIN exceeds VREF by the
 servos' headroom. The table gives the figures of powerup_slow on the extracted core, with the release before the
 change in the last column.
 
