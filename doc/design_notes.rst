@@ -421,9 +421,12 @@ outside CI, extracted core). Every node saved up to the stop shows the release t
 trip: expiry rose at 5.5 mV/ns through 0.72 V, and the inner node x5 and the output expiryb, with every device on
 them off, had been lifted by gate coupling to 17 and 7 mV above VIN. The step then landed in the snap. itl4 100,
 newtrunc and gmin 1e-11 stopped at the same time. 2 fF or 5 fF on the inner nodes and the output in place of the
-0.5 fF route let the run finish, so the inner nodes and the output of all three Schmitt triggers (supply detector,
-release timer and lockout timer) now carry 2 fF, a route of about 20 um. The same loads did not make larger steps
-safe elsewhere (6.7), so the step limit stays at 2 ns.
+0.5 fF route let the run finish. With 2 fF the whole sign-off at its own 2 ns limit then stopped in the same
+trigger at ff (powerup, sample 2, 3.11632 us) and in the lockout timer's (step, ff, VREF 0.9 V, 2.18057 us), and
+both runs finish at 10 fF. The inner nodes and the output of all three Schmitt triggers (supply detector, release
+timer and lockout timer) now carry 10 fF, which slows their snap to about a nanosecond. The lockout moved from
+22.6 to 24.2 ns at tt (register bench, together with the clear of 4.16). The same loads did not make larger steps safe elsewhere (6.8), so the step
+limit stays at 2 ns.
 
 4 Whole regulator
 =================
@@ -1091,8 +1094,9 @@ CI run of commit 6bdea91, the windows of the new profile give every plateau erro
 windows at all six points, and no switching in either. The ripple windows now start closer to their step, so at
 ss, VREF 0.9 V the 15 mA ripple reads 0.051 mV of settling tail against 0.0016 mV (limit 10 mV).
 
-The table compares the reg figures of that CI run with a run of the new profile on the merged OTA, with the
-Schmitt loads of 3.11 (runs outside CI).
+The table compares the reg figures of that CI run with a whole sign-off outside CI of the new profile on the
+merged OTA, with 2 fF on the Schmitt triggers' nodes (3.11). The CI run of commit 1869c76 gives the same figures
+within 0.02 mV of droop and 0.001 points of error.
 
 .. list-table::
    :header-rows: 1
@@ -1128,7 +1132,7 @@ Schmitt loads of 3.11 (runs outside CI).
 
 Three ways to take fewer time points were tried on the merged OTA and left out:
 
-- A 10 ns step limit in reg and powerup, with the Schmitt loads of 3.11 at 2 fF. reg ran through at tt and ff,
+- A 10 ns step limit in reg and powerup, with 2 fF on the Schmitt triggers' nodes (3.11). reg ran through at tt and ff,
   VREF 0.6 V, but stopped at ss at 1.40088 us (VREF 0.9 V), where the direction latch resolved on the rising
   supply at VIN 0.75 V, and at 3.60224 us (VREF 0.6 V). Two of ten powerup runs at ss stopped near the release,
   at 3.674 and 3.579 us.
@@ -1138,63 +1142,83 @@ Three ways to take fewer time points were tried on the merged OTA and left out:
   Breakpoints from a dummy source every 2 ns cost about four time points each (101 corners in 200 ns added 428
   points to a test circuit), and a gated sine source kept the step small after its gate closed.
 
-With the Schmitt loads at 2 fF the whole sign-off at the 2 ns limit and trtol 1 still stopped twice, in the
-release timer's Schmitt trigger (powerup, ff, sample 2, 3.11632 us) and in the lockout timer's (step, ff, VREF
-0.9 V, 2.18057 us, with hold falling at 9 mV/ns). At 10 fF (3.11) both runs finish.
+With 10 fF loads and the clear of 4.16, trtol 7 was tried once more on every transient of lovtrak.toml. All 30
+powerup runs finished, but reg stopped at ff at 8.03378 us (VREF 0.6 V) and 8.02784 us (VREF 0.9 V), at the
+release from 15 to 5 mA, and step stopped at tt, VREF 0.9 V at 5.07411 us, in the handover after the half-unit
+step. A 4 ns limit in powerup, tried before the clear of 4.16, left the clear asserted to the end of one run at ff
+(sample 7), where the 2 ns limit releases it. So the setting stays at trtol 1 and the limits at 2 ns.
 
 6.9 Where the time goes now
 ---------------------------
 
-The fresh-clone `.ci/run` of commit 6bdea91 used 11,857 s of CPU and 2074 s of wall time on 8 cores, against a
-budget of 7,200 s of CPU and a target of 30 minutes, so neither is met yet. The table gives each bench's CPU. The
-first column is from the first whole sign-off on the extracted core. The second is the sum of each run's wall time
-in that CI run, scaled by 0.88 so that the benches add up to the measured CPU, because ten runs shared eight cores.
+The fresh-clone `.ci/run` of commit 1869c76 used 8,571 s of CPU and 1355 s of wall time on 8 cores, against
+11,857 s and 2074 s for commit 6bdea91. The wall time is under the 30 minutes aimed at, but the CPU is over the
+7,200 s budget for the whole of CI, and over the 6,000 s that leaves today's benches beside the model. The table
+gives each bench's CPU. The first column is from the first whole sign-off on the extracted core, and the other two
+are the sums of each run's wall time in the two CI runs, scaled so that the benches and the fault builds add up to
+the measured CPU (by 0.88 and 0.98), because the runs shared eight cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench (configuration)
      - Runs
-     - CPU before (s)
-     - CPU now (s)
+     - CPU first (s)
+     - CPU, 6bdea91 (s)
+     - CPU, 1869c76 (s)
    * - offset (lovtrak, core, fault_cmp_length)
      - 270
      - 4517
      - 1337
+     - 1403
    * - edges
      - 60
      - 2863
      - 761
+     - 347
    * - reg
      - 6
      - 2430
      - 2988
+     - 1833
    * - powerup
      - 30
      - 2404
      - 2512
+     - 2361
    * - loop (lovtrak and core)
      - 12
      - about 1450
      - 1243
+     - 495
    * - step
      - 6
      - 1289
      - 1125
+     - 683
    * - powerup_slow
      - 3
      - 845
      - 820
+     - 263
    * - register (with fault_clear)
      - 6
      - 917
      - 834
+     - 836
    * - window_delay, ota_offset, ota_floor
      - 98
      - 236
      - 236
+     - 130
+   * - fault builds (extraction and LVS of the copies)
+     -
+     -
+     -
+     - 220
 
-The whole-regulator transients now take about 7,500 s, and their points sit mostly at the 2 ns step limit. A 4 ns
-limit in reg gave the same figures within 0.2 mV of droop for 16 to 18 % less CPU at tt and ss (VREF 0.9 V), and 5
-and 10 ns limits in powerup cut a third and 40 % but stopped two ss runs in the release timer's Schmitt trigger
-(6.5). The next saving therefore needs those regenerative edges mended before the step limits can grow.
+The merged OTA (6.6) took most from loop, edges and the regulator benches, and the shorter plateaus (6.7) from
+reg. powerup_slow fell to a third because the clear of 4.16 now releases above VREF, so the loop no longer turns
+every unit on in dropout and off again. powerup and reg are now half of the total, and most of their points sit at
+the 2 ns step limit on stretches where nothing switches. Every attempt at larger steps stopped ngspice in a snap
+of a latch, a Schmitt trigger or a comparator (6.8), so the budget is not met and stays on the pending list.

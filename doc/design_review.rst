@@ -339,11 +339,11 @@ CI on the extracted core.
    * - T1
      - A start-up under 1.1 units at ss, VREF 0.6 V cycled unit 0 from 3.61 to 4.26 us with VOUT between 0.558
        and 0.866 V, and no row judged the start
-     - Window replicas referenced to VREF (section 4), and rows for the start under load at every corner and VREF.
-       Met at five of six points. At ff, VREF 0.9 V the clear still releases before the thresholds settle
-       (section 6)
+     - Window replicas referenced to VREF (section 4), the clear held until both threshold servos are in
+       regulation (section 7), and rows for the start under load at every corner and VREF. Met at all six points
+       in the CI run of commit 1869c76 (1.34 to 1.98 %, no unit switched off)
      - ``start_excursion`` (within 5 % of VREF once in the 2 % band), ``start_turn_offs`` (no unit off again
-       before the step), both pending at ff, VREF 0.9 V
+       before the step)
    * - T2
      - powerup_slow_off counted the units that the loop turns on in dropout after the clear releases under VREF,
        so it judged the dropout, not the register's power-up state, and at ff the release at VIN 0.51 V was not
@@ -359,12 +359,13 @@ CI on the extracted core.
    * - T4
      - On the simulator's points the droop at ff, VREF 0.9 V was 119.94 mV against 120, with the OTA on its top
        rail at no load
-     - Minimum-load sink of 13 uA (design notes 4.15)
+     - Minimum-load sink of 12 uA (design notes 4.15)
      - ``droop``, ``iq``
    * - T5
      - The sign-off used about 16,200 s of ngspice CPU against a 7,200 s ceiling for the whole of CI
-     - Benches that simulate less: DC sweeps for the offsets and edges, and shorter runs (design notes, section 6).
-       The CI run of commit 6bdea91 took 11,857 s, so the ceiling is not met yet
+     - Benches that simulate less: DC sweeps for the offsets and edges, shorter runs and the OTA's parallel
+       fingers merged (design notes, section 6). The CI run of commit 1869c76 took 8,571 s, so the ceiling is not
+       met yet. Larger time steps stopped ngspice in three attempts (design notes 6.8)
      - CPU time printed by ``.ci/run``, pending ``ci_time``
 
 6 Clear released by the timer alone, reviewed and not built

@@ -26,25 +26,27 @@ Inside the window nothing switches, so there is no clock and no limit cycle at s
 
 The whole regulator is drawn as transistors and simulated in ngspice. The core (residue_ota with the residue PMOS,
 and window) is drawn by `layout/core.tcl` in Magic, passes the kit's DRC with no error and matches its schematic
-in LVS, and every regulator bench simulates its extraction. The pass array, the shift register and the controller
+in LVS, and every regulator bench simulates its extraction, the OTA's with its parallel long fingers merged
+(design notes 6.6). The pass array, the shift register and the controller
 stay schematic. The regulator settles after the 0 to 15 mA step at tt, ss and ff and both VREF with one unit per
 request (design notes 2.16, 4.9). The window's replicas are servoed to VREF, so its edges settle during the input
 ramp, and the clear holds the register until both threshold servos are in regulation, so a start under load
 switches no unit on and off (design notes 4.12, 4.16). Every bench runs with one simulator setting (gear, reltol
 1e-4, rshunt 1e10, trtol 1; design notes 4.10), and every figure is read from the simulator's own time points
-(design notes 4.14). The offsets and edges are found by DC sweeps (design notes,
-section 6), and `.ci/run` prints its wall time and its CPU time, children included, against a budget of 7200 s.
-Still open: the window's up edge, start-up rows for slow ramps under load, the stability of the threshold servos,
-the CPU budget of CI (11,857 s against 7,200 s), the Python model and its yield, the Ahuja fault and the datasheet. Every row that is not met, and every part that is not built, is listed in
-`signoff/pending`, which CI prints.
+(design notes 4.14). The offsets and edges are found by DC sweeps (design notes, section 6), and `.ci/run` prints
+its wall time and its CPU time, children included, against a budget of 7200 s. Still open: the window's up edge,
+start-up rows for slow ramps under load, the stability of the threshold servos, the CPU budget of CI (8,571 s
+against 7,200 s), the Python model and its yield, the Ahuja fault and the datasheet. Every row that is not met,
+and every part that is not built, is listed in `signoff/pending`, which CI prints.
 
 ## 2 Results
 
-The figures come from `.ci/run` in a fresh clone of commit 6bdea91 (2026-12-22, 8 cores, empty HOME, the shared
-folder beside it), which runs `signoff run` on signoff/core.toml and signoff/lovtrak.toml. It exited 0 after 2074 s
-of wall time and 11,857 s of CPU (user plus system, children included), against a CPU budget of 7200 s that is not
-met yet. Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C). "Extracted" marks a figure
-simulated on the extraction of the drawn core, with the pass array, register and controller as schematics.
+The figures come from `.ci/run` in a fresh clone of commit 1869c76 (2026-12-22, 8 cores, empty HOME, the shared
+folder beside it), which runs `signoff run` on signoff/core.toml and signoff/lovtrak.toml. It exited 0 after 1355 s
+of wall time and 8,571 s of CPU (user plus system, children included), against a CPU budget of 7200 s that is not
+met yet. Later commits change only text. Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C).
+"Extracted" marks a figure simulated on the extraction of the drawn core, with the pass array, register and
+controller as schematics.
 
 The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 
@@ -59,46 +61,45 @@ The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 | Fault fault_pair_swap | caught | caught by LVS of residue_ota | | | layout |
 | Fault fault_cmp_length (cmp_hi_offset) | caught | 4.48 to 5.27 mV over the three corners, 5.27 at ff | | | extracted |
 
-The regulator is judged by `signoff/lovtrak.toml` on the extracted core, which ended SIGNOFF OPEN: 33 of 38 rows
-met, and the other five (edge_up, start_excursion, start_turn_offs, model_droop, model_yield) stand in
-`signoff/pending`. Figures are VREF 0.6 / 0.9 V where two are given.
+The regulator is judged by `signoff/lovtrak.toml` on the extracted core, which ended SIGNOFF OPEN: 35 of 38 rows
+met, and the other three (edge_up, model_droop, model_yield) stand in `signoff/pending`. Figures are VREF 0.6 / 0.9 V
+where two are given.
 
 | Row (bench) | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| VOUT error at 0.5, 5 and 15 mA (reg) | 2 % | 0.619 / 0.062 | 0.027 / 0.064 | 0.547 / 0.256 | extracted |
-| Droop, 0 to 15 mA in 100 ns (reg; the row is at VREF 0.9 V) | 120 mV | 86.5 / 89.5 | 139.0 / 96.3 | 116.5 / 114.8 | extracted |
-| Ripple at 5 mA (reg) | 10 mV | 0.0001 / 0.0004 | 0.0010 / 0.0006 | 0.0001 / 0.0002 | extracted |
+| VOUT error at 0.5, 5 and 15 mA (reg) | 2 % | 0.617 / 0.061 | 0.027 / 0.064 | 0.546 / 0.255 | extracted |
+| Droop, 0 to 15 mA in 100 ns (reg; the row is at VREF 0.9 V) | 120 mV | 86.9 / 90.0 | 139.0 / 96.5 | 117.0 / 115.3 | extracted |
+| Ripple at 5 mA (reg) | 10 mV | 0.0001 / 0.0004 | 0.0011 / 0.0006 | 0.0001 / 0.0002 | extracted |
 | Switchings at 5 mA and at 15 mA (reg) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted |
-| Start-up (reg) | 10 us | 2.99 / 3.04 | 4.46 / 4.46 | 2.19 / 1.79 | extracted |
-| Start-up overshoot (reg) | 5 % | 0.019 / 0.017 | 0 / 0.002 | 3.86 / 1.70 | extracted |
-| VOUT error at no load (reg) | 1 % | 0.019 / 0.017 | 0.170 / 0.118 | 0.209 / 0.114 | extracted |
-| Quiescent current (reg) | 160 uA | 155.9 / 155.8 | | | extracted |
-| Phase margin, 0.5 to 15 mA (loop) | 45 deg | 61.4 / 73.5 | 60.7 / 64.0 | 78.0 / 74.0 | extracted |
-| Phase margin at no load (loop) | 45 deg | 81.6 / 78.2 | 84.4 / 81.1 | 69.0 / 66.5 | extracted |
-| Start under 1.1 units: VOUT from VREF once in the 2 % band (step) | 5 % | 1.15 / 1.82 | 1.61 / 1.90 | 1.98 / 10.96 (pending) | extracted |
-| Start under 1.1 units: units switched off before the step (step) | 0 | 0 / 0 | 0 / 0 | 0 / 8 (pending) | extracted |
+| Start-up (reg) | 10 us | 3.01 / 3.06 | 4.48 / 4.49 | 2.19 / 1.80 | extracted |
+| Start-up overshoot (reg) | 5 % | 0.020 / 0.018 | 0 / 0.003 | 3.85 / 1.69 | extracted |
+| VOUT error at no load (reg) | 1 % | 0.020 / 0.018 | 0.198 / 0.147 | 0.214 / 0.118 | extracted |
+| Quiescent current (reg) | 160 uA | 158.5 / 158.3 | | | extracted |
+| Phase margin, 0.5 to 15 mA (loop) | 45 deg | 61.4 / 73.5 | 60.7 / 64.1 | 78.1 / 74.0 | extracted |
+| Phase margin at no load (loop) | 45 deg | 81.7 / 78.2 | 84.4 / 81.1 | 69.0 / 66.5 | extracted |
+| Start under 1.1 units: VOUT from VREF once in the 2 % band (step) | 5 % | 1.34 / 1.48 | 1.96 / 1.65 | 1.95 / 1.98 | extracted |
+| Start under 1.1 units: units switched off before the step (step) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted |
+| Release of the clear under 1.1 units (step, printed) | | 3.59 / 3.47 us | 3.53 / 3.45 us | 3.82 / 3.69 us | extracted |
 | Units moved by a half-unit step / reverse steps (step) | 1 / 0 | 1 / 0 both VREF | 1 / 0 both VREF | 1 / 0 both VREF | extracted |
-| Loop latency in the step (step, printed) | | 2.55 / 2.76 ns | 3.97 / 4.67 ns | 1.93 / 2.05 ns | extracted |
+| Loop latency in the step (step, printed) | | 2.55 / 2.76 ns | 3.97 / 4.67 ns | 1.93 / 2.01 ns | extracted |
 | Comparator release at 30 mV, up / dn (window_delay) | 3 ns | 1.92 / 1.84 | 2.46 / 2.37 | 1.79 / 1.79 | extracted |
+| Comparator offset sigma, upper / lower edge (offset, 30 samples) | 5 mV | 1.88 / 2.31 | 1.79 / 2.02 | 2.21 / 2.55 | extracted |
 | Units on during a 2 us ramp (powerup, 10 samples a corner) | 0 | 0 | 0 | 0 | extracted |
+| Release of the clear on the 2 us ramp (powerup, printed) | | 3.55 to 3.82 us | 3.48 to 3.73 us | 3.71 to 3.96 us | extracted |
 | Units on while the clear holds, 20 us ramp (powerup_slow, VREF 0.9 V) | 0 | 0 | 0 | 0 | extracted |
-| VOUT over VREF during and after the 20 us ramp (powerup_slow) | 5 % | 3.85 | 3.48 | 1.15 | extracted |
-| VOUT error with 5 mA after the 20 us ramp (powerup_slow) | 2 % | 0.062 | 0.004 | 0.362 | extracted |
-| VIN at the release of the clear, 20 us ramp (powerup_slow, printed) | | 0.755 V | 1.016 V | 0.526 V | extracted |
+| VOUT over VREF during and after the 20 us ramp (powerup_slow) | 5 % | 3.87 | 3.48 | 1.18 | extracted |
+| VOUT error with 5 mA after the 20 us ramp (powerup_slow) | 2 % | 0.061 | 0.004 | 0.361 | extracted |
+| VIN at the release of the clear, 20 us ramp (powerup_slow, printed) | | 1.158 V | 1.080 V | 1.217 V | extracted |
 | Units after 5 mA following the 20 us ramp (powerup_slow) | 3 | | 4 | | extracted |
-| Stage delay at code 10 (register) | 6 ns | 4.96 | 5.95 | 4.84 | schematic |
-| Lockout (register) | 15 to 30 ns | 22.6 | 24.2 | 21.8 | schematic |
+| Stage delay at code 10 (register) | 6 ns | 4.96 | 5.94 | 4.84 | schematic |
+| Lockout (register) | 15 to 30 ns | 24.2 | 25.3 | 22.9 | schematic |
 | Residue at the vctrl floor (ota_floor) | 2.3 units | | 2.53 / 2.69 | | extracted |
-| OTA offset, 3 sigma (ota_offset, 30 samples, VREF 0.6 V) | 6 mV | -2.56 to 2.32 | -2.64 to 2.20 | -4.65 to 0.22 | extracted |
-| dn edge / up edge, all corners and VREF (edges, 60 samples) | 0.15 to 0.3 / 1.5 to 1.6 units | 0.201 to 0.284 / 1.402 to 1.674, 34 outside (pending) | | | extracted |
+| OTA offset, 3 sigma (ota_offset, 30 samples, VREF 0.6 V) | 6 mV | -1.68 to 1.45 | -1.75 to 1.34 | -4.09 to -0.39 | extracted |
+| dn edge / up edge, all corners and VREF (edges, 60 samples) | 0.15 to 0.3 / 1.5 to 1.6 units | 0.205 to 0.270 / 1.423 to 1.660, 33 outside (pending) | | | extracted |
 
-The release figures are the worst of both VREF. Since that run the clear waits for the threshold servos (design
-notes 4.16). Runs outside CI on the extracted core give the start under 1.1 units within 1.58 to 1.99 % of VREF
-with no unit switched off at all six points (within 0.03 to 0.65 % from 100 ns after VOUT enters the band), no
-unit on during the 2 us ramp at tt, ss and ff (two samples each), releases on the 20 us ramp at VIN 1.157, 1.080
-and 1.217 V with overshoots of 3.87, 3.48 and 1.15 %, and 158.4 uA of quiescent current at tt. The planted fault
-fault_clear is caught by register_fill. The stretch rows are printed and not met: droop 114.8 mV at ff against
-80 mV, and 155.9 uA at tt against 100 uA.
+The planted fault fault_clear is caught by register_fill. The stretch rows are printed and not met: droop
+115.3 mV at ff against 80 mV, and 158.5 uA at tt against 100 uA. The OTA offset is drawn on the merged OTA, whose
+renumbered instances draw other mismatch samples than before (design notes 6.6).
 
 ## 3 Use
 
@@ -109,7 +110,7 @@ The targets below run from the project's root.
 | `make sim CORNER=tt VREF=0.9 TEMP=27` | The whole regulator (bench reg): input ramp, then 0 to 15 mA with a 100 ns edge. Prints start-up time, VOUT error, droop, ripple and more |
 | `make corners` | reg, loop, step and edges at tt, ss and ff, VREF 0.6 and 0.9 V |
 | `make mc CORNER=ss VREF=0.6 TEMP=-40` | The fixed-seed mismatch benches (offset, ota_offset, edges), 30 samples |
-| `make layout` | Draws the core with `layout/core.tcl`, writes the PNG views under `doc/`, extracts both cells and runs `signoff run signoff/core.toml` (DRC, LVS, phase margin and comparator offsets on the extraction) |
+| `make layout` | Draws the core with `layout/core.tcl`, writes the PNG views under `doc/`, extracts it (`make extract`, which merges the OTA's parallel long fingers) and runs `signoff run signoff/core.toml` (DRC, LVS, phase margin and comparator offsets on the extraction) |
 | `make crossings` | The shortest block benches at the crossings of the specification's ranges, outside CI (results in lovtrak crossings) |
 | `make test` | What CI runs: netlists, the drawn core, the measurement tests, and `signoff run` on every configuration in `signoff/` |
 | `make model`, `make datasheet` | Not built yet: each stops with a message |
@@ -132,10 +133,10 @@ The folders follow the design. Generated files (netlists, waveforms, sign-off ru
 | Folder | Contents |
 |---|---|
 | `xschem/` | The five leaf schematics, and `generate/`, the scripts that write them |
-| `layout/` | `core.tcl`, the Magic script that draws the core, and `plot.py`, which writes its PNG views |
+| `layout/` | `core.tcl`, the Magic script that draws the core, `plot.py`, which writes its PNG views, and `merge_fingers.py` with `extract.toml`, which give the OTA's extraction with its parallel long fingers merged |
 | `spice/` | `shift_register.spice` and the top level `lovtrak.spice` |
 | `benches/` | The ngspice decks, their shared stimulus `regulator.inc`, and `crossings.toml` |
 | `model/` | The waveform measurements (`measure.py`, `post.py`) |
 | `signoff/` | `lovtrak.toml` (the regulator, kind models), `core.toml` (the drawn core, kind analog), the copies of the locked limits, and `pending` |
 | `doc/` | Design review, design notes, crossings, and the layout views (generated by `layout/plot.py`) |
-| `tests/` | Tests of the measurements, the inputs they read in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | Tests of the measurements and of the finger merge, the inputs they read in `tests/cases/`, and the planted faults in `tests/faults/` |
