@@ -487,3 +487,92 @@ about each.
      - minor
      - The design notes and this review describe the new release. The plan is kept outside the project
      - None
+
+8 Second gain stage in the residue OTA, reviewed and not built
+==============================================================
+
+The residue loop's gain falls from 71 dB at 0.5 unit to 35 dB at 1.6 units, because the OTA's pull-down stack
+(MNO, MKO, MKT) leaves saturation as vctrl nears vth_lo, and the unit handovers move VOUT by 8 to 17 % of VREF
+while vctrl slews at about 21 mV/ns. A second stage was proposed: the folded cascode ending at a new node x1, a
+class-AB common-source pair on vctrl with a floating control pair at about 4 uA, the Ahuja capacitors kept on the
+first stage's cascode sources, and a 0.2 pF Miller capacitor from vctrl to x1. It was reviewed by reading, a
+linear model of the loop and operating points of single kit devices, and was not built. The table gives each
+case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 12 38
+
+   * - Case
+     - Failing case
+     - Severity
+     - Amendment it would need
+   * - A1
+     - The added stage inverts the path to vctrl while vfb stays on MIF, so the loop turns positive at DC, with a
+       right-half-plane pole at 78 MHz (15 mA) and 8 MHz (no load)
+     - serious
+     - Swap the input gates, and keep the common-centroid wiring and the LVS fault consistent with it
+   * - A2
+     - Current into nkt or fold_out now raises x1 when VOUT rises, and two inversions follow, so the loop through
+       CC and CCP is positive: right-half-plane pairs at 41 ± 41j MHz (15 mA) and 2 ± 6j MHz (no load)
+     - serious
+     - Move CC and CCP to the mirror-side cascode sources (MKM, MCM) and model the mirror pole
+   * - A3
+     - With A1 and A2 mended, the Ahuja inner loop crosses near 410 MHz at 15 mA, and a 4 uA second stage has a
+       pole near 61 MHz and a right-half-plane zero near 140 MHz inside it. No Miller capacitor from 0.05 to
+       2.6 pF removes the right-half-plane pairs, and 45 degrees needs 16 to 110 uA in the output pair
+     - serious
+     - None within 160 uA. Keep vctrl as the one high-impedance node
+   * - A4
+     - At ss, 1.08 V, -40 C the output pair needs 1.006 V of gate drive at 4 uA, which leaves 74 mV across the
+       floating pair
+     - moderate
+     - Wider output devices, shown in saturation at ss and at the ss, 125 C crossing
+   * - A5
+     - At ff, 125 C the second stage's NMOS gate sits at 0.27 to 0.32 V, under the 0.343 V where the stack
+       leaves saturation today, so the fault moves to x1
+     - moderate
+     - A two-device NMOS stack with the Ahuja current at MKO's source
+   * - A6
+     - A floating pair fed from the adaptive 2·Ia lets the quiescent current fall about 7 times as Ia rises to
+       its clamp, with real right-half-plane poles at 92 and 23 MHz at 15 mA
+     - moderate
+     - Feed the floating pair from a fixed current
+   * - A7
+     - Slew is set by 2·Ia over the Miller capacitor, 40 to 50 mV/ns at no load, and less once current is cut
+       from the Ia floor to pay for the stage
+     - moderate
+     - Take the current from the window, not from the Ia floor
+   * - A8
+     - The handover peak scales with 1/slew: 50 mV/ns leaves 37 to 42 mV at ff, VREF 0.6 V against 30 mV (5 %)
+     - moderate
+     - Aim at the plan's 100 mV/ns in both directions at every Ia
+   * - A9
+     - At power-up the second stage's gates are undefined, and with the NMOS gate at VIN it sinks about 2.9 mA,
+       more than the hold on vctrl can hold
+     - moderate
+     - Hold both output gates and release after the floating bias has settled, shown in powerup and
+       powerup_slow at ss
+   * - A10
+     - With short output devices the quiescent current follows vctrl, 5.4 uA at tt and no load, against 1.6 uA of
+       margin in the 160 uA row
+     - moderate
+     - Channels of 0.5 um or more for the pair and its replicas
+   * - A11
+     - 46 dB over 0.78 V of vctrl allows 3.9 mV of error against the plan's 2 mV share for finite gain
+     - minor
+     - 52 dB, or 46 dB over the 0.4 V that the 2 % rows use
+   * - A12
+     - The plan's ramp-error and pole formulas and the model's two-pole OTA assume one high-impedance node
+     - minor
+     - Revise them, the layout and the Ahuja fault with the circuit
+   * - A13
+     - Reference diodes, second-stage offset and the sense copy's load on vctrl
+     - does not apply
+     - None
+
+A1 to A3 decide the matter: any inverting stage between the Ahuja node and the residue PMOS puts a pole and a zero
+inside an inner loop that runs near 0.4 GHz at full load. The review suggests instead keeping vctrl as the single
+high-impedance node, a two-device NMOS stack with the Ahuja capacitor at MKO's source and cascode bias that tracks
+the stack's saturation voltage, 100 mV/ns of slew paid for from the window's current, and a 52 dB gain floor. That
+alternative has not been reviewed or simulated yet.
