@@ -50,155 +50,157 @@ Vg14 vin g14 0
 Vg15 vin g15 0
 
 * ----------------------------------------------------------------------------
-* Loop break at vfb
+* Loop injection at vfb
 * ----------------------------------------------------------------------------
-Lbreak vout vfb 1e6
-Cinj   vfb  inj 1e3
-Vinj   inj  0   dc 0 ac 1
+* A source in series with the OTA's feedback gate, which draws no current, so
+* the ratio of the voltages on its two sides is the loop gain. The operating
+* point is the closed loop's.
+Vinj   vfb  vout dc 0 ac 1
 
 * ----------------------------------------------------------------------------
-* Replicas for the window test
+* Replicas for the residue in units
 * ----------------------------------------------------------------------------
 * The residue and one unit are copied through unity followers so that their
 * currents can be read at the same gate, source and drain voltages without
-* probing inside the cell or loading vctrl and vout. A third copy sees vfb.
+* probing inside the cell or loading vctrl and vout.
 Egate  rgate 0 vctrl 0 1
 Edrain rdrain 0 vout 0 1
-Efeed  rfeed  0 vfb  0 1
 Vres   vin_res  0 {vdd}
 Vunit  vin_unit 0 {vdd}
 Xres   rdrain rgate vin_res vin_res sg13_lv_pmos w=60u l=0.13u ng=12 m=1
 Xunit  rdrain 0 vin_unit vin_unit sg13_lv_pmos w=20u l=0.13u ng=4 m=1
-Xfeed  rfeed  0 vin_unit vin_unit sg13_lv_pmos w=20u l=0.13u ng=4 m=1
 
 .control
 set noaskquit
-set pm_min = 999
-set fc_at_min = 0
-set pm_noload = 999
-set failures = 0
-set cases = 0
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
 set unit_indices = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
-set n_low = 0
 
 let vin_now = @vin[dc]
+let half = vin_now/2
 set vdd_on = "$&vin_now"
 
-* sweep loads and unit counts
-foreach load_ua 0 500 1000 2000 5000 10000 15000
-  let load_a = $load_ua*1e-6
-  alter Iload dc = $&load_a
-  set held = 0
-  set past = 0
-  set next_low = 16
+* load window of the specification (A)
+let load_min = 0.5e-3
+let load_max = 15e-3
 
-  * The residue falls as n rises and grows with load, so a count over the
-  * up edge at a lighter load, or any count after one under the dn edge,
-  * cannot be held. Skipping them saves most of the operating points.
-  foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    if ($n >= $n_low) & ($past = 0)
-      foreach k $unit_indices
-        if $k < $n
-          alter vg$k dc = $vdd_on
-        else
-          alter vg$k dc = 0
-        end
-      end
+* lowest dn edge the window may have, units
+let dn_floor = 0.15
 
-      * ac solves its own operating point from scratch, which costs far more
-      * than the sweep, so no op runs before it. ac keeps no node voltages
-      * of that point, and they are read back from the replicas' device
-      * state instead.
-      ac dec 20 10 10g
-      let residue_a = @n.xres.nsg13_lv_pmos[ids]
-      let unit_a = @n.xunit.nsg13_lv_pmos[ids]
-      let vctrl_v = vin_now - @n.xres.nsg13_lv_pmos[vgs]
-      let vout_v = vin_now - @n.xres.nsg13_lv_pmos[vds]
-      let vfb_v = vin_now - @n.xfeed.nsg13_lv_pmos[vds]
+* Each state's loop gain goes to its own file, listed in loop_states.txt with
+* its count, load, residue and VOUT error. model/post.py reads the margins.
+echo "state count load_a residue_units vout_error_mv" > loop_states.txt
 
-      * A failed operating point falls back to a transient one, which leaves
-      * vfb apart from vout behind the loop-break inductor.
-      let op_gap = abs(vfb_v - vout_v)
-      if op_gap > 1e-3
-        let count = $failures + 1
-        set failures = "$&count"
-        echo "op failed at load $load_ua uA, n $n: vfb $&vfb_v V, vout $&vout_v V"
-      end
+* ----------------------------------------------------------------------------
+* Unit current at the regulated level
+* ----------------------------------------------------------------------------
+op
+let unit_a = -i(vunit)
+set unit_now = "$&unit_a"
+destroy all
 
-      let units = residue_a/unit_a
-      let error_mv = (vout_v - @vrefsrc[dc])*1000
-      set units_now = "$&units"
-      set vctrl_now = "$&vctrl_v"
+* ----------------------------------------------------------------------------
+* States across the window
+* ----------------------------------------------------------------------------
+* For each count the load is swept from the window's lowest dn edge (the
+* lowest load with no unit on) to the point where up rises. The loop is run
+* at both ends of that span, where the margin is least.
+foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let low_a = ($n + $&dn_floor) * $unit_now
+  if $n = 0
+    let low_a = load_min
+  end
+  if low_a > load_max
+    break
+  end
+  if low_a < load_min
+    let low_a = load_min
+  end
 
-      if ($&units <= 1.55) & ($next_low = 16)
-        set next_low = $n
-      end
-      if ($n > 0) & ($&units < 0.2)
-        set past = 1
-      end
-      let in_window = (units >= 0.2) & (units <= 1.55)
-      if ($n = 0) & (units < 0.2)
-        let in_window = 1
-      end
+  * Margins move slowly with the count, so above three units every other
+  * count is run, and always the highest that 15 mA can reach.
+  let next_a = ($n + 1 + $&dn_floor) * $unit_now
+  let odd = $n - 2 * floor($n / 2)
+  if ($n > 3) & (odd > 0) & (next_a <= load_max)
+    continue
+  end
 
-      if in_window
-        set held = 1
-        let count = $cases + 1
-        set cases = "$&count"
-        if abs(error_mv) > 20
-          let count = $failures + 1
-          set failures = "$&count"
-          echo "op failed at load $load_ua uA, n $n: vout error $&error_mv mV"
-        end
+  let high_a = ($n + 1.75) * $unit_now
+  if high_a > load_max
+    let high_a = load_max
+  end
+  let step_a = 0.04 * $unit_now
+  if step_a > (high_a - low_a) / 4
+    let step_a = (high_a - low_a) / 4
+  end
 
-        let loop = -v(vout)/v(vfb)
-        let loop_db = db(loop)
-        let loop_deg = cph(loop)*180/pi
-        meas ac f_cross when loop_db=0 fall=1
-        meas ac ph_cross find loop_deg when loop_db=0 fall=1
-        let pm = 180 + ph_cross
-        let fc_mhz = f_cross/1e6
-        let dc_gain = loop_db[0]
-        echo case_{$load_ua}ua_n{$n}_units = $units_now
-        echo case_{$load_ua}ua_n{$n}_vctrl_v = $vctrl_now
-        echo case_{$load_ua}ua_n{$n}_gain_db = $&dc_gain
-        echo case_{$load_ua}ua_n{$n}_fc_mhz = $&fc_mhz
-        echo case_{$load_ua}ua_n{$n}_pm_deg = $&pm
-        if $load_ua = 0
-          if pm < $pm_noload
-            set pm_noload = "$&pm"
-          end
-        else
-          if pm < $pm_min
-            set pm_min = "$&pm"
-            set fc_at_min = "$&fc_mhz"
-          end
-        end
-      end
-      destroy all
+  foreach k $unit_indices
+    if $k < $n
+      alter vg$k dc = $vdd_on
+    else
+      alter vg$k dc = 0
     end
   end
-  if $next_low < $n_low
-    set next_low = $n_low
-  end
-  set n_low = $next_low
 
-  if $held = 0
-    let count = $failures + 1
-    set failures = "$&count"
-    echo "no unit count holds load $load_ua uA"
+  dc iload $&low_a $&high_a $&step_a
+  let units = i(vres)/i(vunit)
+  let points = length(units)
+  let top = points - 1
+  let idx = 0
+  while idx < points
+    if v(up)[idx] > half
+      let top = idx - 1
+      break
+    end
+    let idx = idx + 1
+  end
+  if top < 0
+    echo "failure count $n: up is set at the lowest load" >> loop_states.txt
+    destroy all
+    continue
+  end
+  set picks = ( 0 $&top )
+  if top = 0
+    set picks = ( 0 )
+  end
+  set loads = ( )
+  foreach pick $picks
+    let load_pick = low_a + $pick * step_a
+    set loads = ( $loads "$&load_pick" )
+  end
+  destroy all
+
+  set state = 0
+  foreach load_now $loads
+    let state_next = $state + 1
+    set state = "$&state_next"
+    alter Iload dc = $load_now
+    ac dec 8 10 500meg
+    let loop = -v(vout)/v(vfb)
+
+    * ac keeps no node voltages of its operating point, so VOUT is read back
+    * from the residue replica's device state
+    let vout_v = vin_now - @n.xres.nsg13_lv_pmos[vds]
+    let error_mv = (vout_v - @vrefsrc[dc]) * 1000
+    let residue_now = @n.xres.nsg13_lv_pmos[ids] / @n.xunit.nsg13_lv_pmos[ids]
+    wrdata loop_n{$n}_s{$state}.dat loop
+    echo "loop_n{$n}_s{$state}.dat $n $load_now $&residue_now $&error_mv" >> loop_states.txt
+    destroy all
   end
 end
 
-* results
-if $failures > 0
-  set pm_min = 0
+* no load, nothing on
+foreach k $unit_indices
+  alter vg$k dc = 0
 end
-echo "loop_cases = $cases"
-echo "op_failures = $failures"
-echo "pm_deg = $pm_min"
-echo "crossover_mhz = $fc_at_min"
-echo "pm_noload_deg = $pm_noload"
+alter Iload dc = 0
+ac dec 8 10 500meg
+let loop = -v(vout)/v(vfb)
+let vout_v = vin_now - @n.xres.nsg13_lv_pmos[vds]
+let error_mv = (vout_v - @vrefsrc[dc]) * 1000
+wrdata loop_noload.dat loop
+echo "loop_noload.dat 0 0 0 $&error_mv" >> loop_states.txt
 .endc
 
 .end

@@ -44,18 +44,20 @@ set residue_ota_devices {
   {MFN  n  2     2     1   pfloor    ibias    gnd      "floor, ibias/5"}
   {MFP  p  4     2     2   pfloor    pfloor   vin      "floor diode"}
   {MFO  p  4     2     2   nadapt    pfloor   vin      "floor into adaptive diode, 1 uA"}
-  {MSL  p  120   2     60  slim      pfloor   vin      "sense clamp, 30 uA"}
+  {MSL  p  40    2     20  slim      pfloor   vin      "sense clamp, 10 uA"}
   {MSE  p  0.6   0.13  1   nadapt    vctrl    slim     "sense, 1/100 of the residue"}
   {MA   n  2     1     1   nadapt    nadapt   gnd      "adaptive diode"}
-  {MT   n  4     1     2   tail      nadapt   gnd      "tail, 2 Ia"}
-  {MBP  n  2     1     1   vbp       nadapt   gnd      "vbp branch, Ia"}
-  {MBQ  n  2     1     1   vbpc      nadapt   gnd      "vbpc branch, Ia"}
+  {MRF  n  0.15  5     1   nadapt    vin      nadf     "adaptive filter into CA"}
+  {MRS  n  0.5   0.5   1   nadapt    biased_n nadf     "filter bypass during the hold"}
+  {MT   n  4     1     2   tail      nadf     gnd      "tail, 2 Ia"}
+  {MBP  n  2     1     1   vbp       nadf     gnd      "vbp branch, Ia"}
+  {MBQ  n  2     1     1   vbpc      nadf     gnd      "vbpc branch, Ia"}
   {MPB  p  32    2     16  vbp       vbp      vin      "vbp diode, sources carry 3 Ia"}
   {MPQ  p  2     1     1   vbpc      vbpc     vin      "vbpc diode"}
   {MPN  p  16    2     8   vbnc      vbp      vin      "vbnc branch, Ia/2"}
   {MNC  n  1     2     1   vbnc      vbnc     gnd      "vbnc diode"}
   {MPR  p  16    2     8   vbnc2     vbp      vin      "vbnc2 branch, Ia/2"}
-  {MNT  n  24    1     6   vbnc2     vbnc2    nrep     "replica of MKT"}
+  {MNT  n  6     0.2   2   vbnc2     vbnc2    nrep     "replica of MKT"}
   {MNR  n  8     4     2   nrep      nrep     gnd      "replica of MNM"}
   {MIR  n  96    1     24  fold_out  vref     tail     "input, W/L 96"}
   {MIF  n  96    1     24  fold_mir  vfb      tail     "input, matched to MIR"}
@@ -65,13 +67,13 @@ set residue_ota_devices {
   {MCM  p  32    0.5   8   mirror    vbpc     fold_mir "cascode, matched to MCO"}
   {MKM  n  32    1     8   mirror    vbnc     ncm      "mirror cascode"}
   {MKO  n  32    1     8   nkt       vbnc     nco      "Ahuja cascode"}
-  {MKT  n  32    1     8   vctrl     vbnc2    nkt      "top cascode"}
+  {MKT  n  8     0.2   2   vctrl     vbnc2    nkt      "top cascode"}
   {MNM  n  32    4     8   ncm       mirror   gnd      "mirror, W/L 8"}
   {MNO  n  32    4     8   nco       mirror   gnd      "mirror, matched to MNM"}
   {MR   p  60    0.13  12  vout      vctrl    vin      "residue, three pass units"}
   {CC   c  60    60    1   vout      nkt      -        "Ahuja into MKT source"}
   {CCP  c  33    33    1   vout      fold_out -        "Ahuja into MCO source, 1.6 pF"}
-  {CA   c  36    36    1   nadapt    gnd      -        "adaptive bias filter, 2 pF"}
+  {CA   c  36    36    1   nadf      gnd      -        "adaptive bias filter, 2 pF"}
   {CBN  c  18    18    1   vbnc      gnd      -        "cascode gate bypass, 0.5 pF"}
   {CBP  c  18    18    1   vin       vbpc     -        "cascode gate bypass, 0.5 pF"}
   {MHS  n  1     2     1   biased_n  vbnc     gnd      "start-up hold, vbnc sense"}
@@ -83,7 +85,7 @@ set residue_ota_devices {
 
 # Rows from the channel outward
 set residue_ota_bottom {
-  {DUMMY:MIR MIR MIF MIF MIR DUMMY:MIR MKM MKO MKO MKM MKT MNT MNR}
+  {DUMMY:MIR MIR MIF MIF MIR DUMMY:MIR MKM MKO MKO MKM MNT MNR MRF MRS MKT}
   {MNM MNO MNO MNM MNM MNO MNO MNM MB MSK MFN MT MA MBP MBQ MT MNC MHS MHN}
   {CC CCP CA CBN CBP}
 }

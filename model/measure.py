@@ -13,8 +13,12 @@ class MeasureError(Exception):
 # Waveform files
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector comes as two columns under one name, real then imaginary,
+    and is returned as one complex column.
+    """
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -22,8 +26,8 @@ def read_wrdata(path):
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
 
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: first column is not time")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: first column is not {scale}")
     if not rows:
         raise MeasureError(f"{path}: no samples")
     if any(len(row) != len(header) for row in rows):
@@ -36,9 +40,21 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: value not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+        raise MeasureError(f"{path}: {scale} does not increase")
 
-    return {name: data[:, index] for index, name in enumerate(header)}
+    columns = {header[0]: data[:, 0]}
+    index = 1
+    while index < len(header):
+        name = header[index]
+        if name in columns:
+            raise MeasureError(f"{path}: column {name} appears apart from its pair")
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return columns
 
 
 def column(waves, name):
@@ -217,3 +233,68 @@ def first_time(time, value, threshold, rising=True, start=None):
         return None
     k = hits[0]
     return float(t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+# ----------------------------------------------------------------------------
+# Loop gain and parked states
+# ----------------------------------------------------------------------------
+
+def phase_margin(frequency, loop):
+    """Least distance of the loop gain from -1, in degrees, over every unity-gain crossing.
+
+    Returns the margin and the frequency of that crossing. A loop below unity
+    gain at the lowest frequency, or one that is positive there (phase beyond
+    90 degrees), has no margin and returns 0 with no frequency. Magnitude is
+    interpolated on a log scale between the simulator's points.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.shape != loop.shape or frequency.size < 3:
+        raise MeasureError("loop gain needs three or more points, one per frequency")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
+        raise MeasureError("loop gain not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("frequency does not increase from above zero")
+    magnitude = np.abs(loop)
+    if np.any(magnitude == 0):
+        raise MeasureError("loop gain is zero at a point")
+
+    if magnitude[0] < 1 or abs(np.degrees(np.angle(loop[0]))) > 90:
+        return 0.0, None
+    if magnitude[-1] >= 1:
+        raise MeasureError(f"loop gain still {magnitude[-1]:.3g} at the highest frequency")
+
+    level = np.log(magnitude)
+    hits = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
+    best = None
+    for k in hits:
+        share = level[k] / (level[k] - level[k + 1])
+        point = loop[k] * (1 - share) + loop[k + 1] * share
+        margin = 180.0 - abs(np.degrees(np.angle(point)))
+        cross = float(np.exp(np.log(frequency[k]) * (1 - share) + np.log(frequency[k + 1]) * share))
+        if best is None or margin < best[0]:
+            best = (float(margin), cross)
+    return best
+
+
+def parked_error_pct(vout, up, vref, threshold):
+    """Largest |VOUT - VREF| in percent of VREF over the points before up first rises.
+
+    Returns the error and its index, or None when up is already set at the
+    first point.
+    """
+    vout = np.asarray(vout, dtype=float)
+    up = np.asarray(up, dtype=float)
+    if vout.shape != up.shape or vout.size == 0:
+        raise MeasureError("VOUT and up need one value each per point")
+    if not (np.all(np.isfinite(vout)) and np.all(np.isfinite(up))):
+        raise MeasureError("parked values not finite")
+    if vref <= 0:
+        raise MeasureError(f"reference {vref} V is not positive")
+    above = np.nonzero(up > threshold)[0]
+    held = above[0] if above.size else up.size
+    if held == 0:
+        return None
+    errors = 100.0 * np.abs(vout[:held] - vref) / vref
+    index = int(np.argmax(errors))
+    return float(errors[index]), index

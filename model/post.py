@@ -190,16 +190,134 @@ def step_figures(waves, step_time):
 
 
 # ----------------------------------------------------------------------------
+# loop and park
+# ----------------------------------------------------------------------------
+
+# a state whose VOUT sits further than this from VREF has lost its operating point
+OP_ERROR_MV = 20.0
+
+
+def state_lines(path, fields):
+    """Rows of a state list that the bench writes: a header, then one row per state.
+
+    Rows that start with "failure" are returned apart, as the bench's own
+    reports of a state it could not set up.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines or lines[0] != fields:
+        raise MeasureError(f"{path}: header is not {' '.join(fields)}")
+    rows, failures = [], []
+    for line in lines[1:]:
+        if line[0] == "failure":
+            failures.append(" ".join(line))
+            continue
+        if len(line) != len(fields):
+            raise MeasureError(f"{path}: row {' '.join(line)} has {len(line)} fields")
+        row = {fields[0]: line[0]}
+        try:
+            row.update({name: float(text) for name, text in zip(fields[1:], line[1:])})
+        except ValueError as error:
+            raise MeasureError(f"{path}: unparsed row {' '.join(line)}") from error
+        rows.append(row)
+    return rows, failures
+
+
+def loop_figures(folder):
+    fields = ["state", "count", "load_a", "residue_units", "vout_error_mv"]
+    rows, failures = state_lines(os.path.join(folder, "loop_states.txt"), fields)
+    for failure in failures:
+        print(f"post.py: {failure}", file=sys.stderr)
+
+    loaded = [row for row in rows if row["state"] != "loop_noload.dat"]
+    noload = [row for row in rows if row["state"] == "loop_noload.dat"]
+    if not loaded or len(noload) != 1:
+        raise MeasureError("the bench wrote no loaded state or not one no-load state")
+
+    problems = len(failures)
+    for row in rows:
+        waves = measure.read_wrdata(os.path.join(folder, row["state"]), scale="frequency")
+        row["pm_deg"], row["crossover"] = measure.phase_margin(measure.column(waves, "frequency"),
+                                                               measure.column(waves, "loop"))
+        if row["crossover"] is None or abs(row["vout_error_mv"]) > OP_ERROR_MV:
+            problems += 1
+            print(f"post.py: {row['state']}: no margin or operating point lost "
+                  f"(VOUT error {row['vout_error_mv']:.2f} mV)", file=sys.stderr)
+            row["pm_deg"] = 0.0
+    worst = min(loaded, key=lambda row: row["pm_deg"])
+
+    figures = {
+        "loop_cases": len(loaded),
+        "op_failures": problems,
+        "pm_deg": 0.0 if problems else worst["pm_deg"],
+        "crossover_mhz": (worst["crossover"] or 0.0) / 1e6,
+        "pm_worst_units_on": worst["count"],
+        "pm_worst_residue_units": worst["residue_units"],
+        "pm_worst_load_ma": worst["load_a"] * 1e3,
+        "pm_noload_deg": 0.0 if problems else noload[0]["pm_deg"],
+    }
+    return figures
+
+
+def park_figures(folder):
+    fields = ["state", "count", "vref_v", "threshold_v"]
+    rows, failures = state_lines(os.path.join(folder, "park_states.txt"), fields)
+    for failure in failures:
+        print(f"post.py: {failure}", file=sys.stderr)
+    if not rows:
+        raise MeasureError("the bench wrote no parked state")
+
+    problems = len(failures)
+    points = 0
+    worst = None
+    for row in rows:
+        waves = measure.read_wrdata(os.path.join(folder, row["state"]), scale="i-sweep")
+        load = measure.column(waves, "i-sweep")
+        residue = measure.column(waves, "i(vres)") / measure.column(waves, "i(vunit)")
+        found = measure.parked_error_pct(measure.column(waves, "v(vout)"), measure.column(waves, "v(up)"),
+                                         row["vref_v"], row["threshold_v"])
+        if found is None:
+            problems += 1
+            print(f"post.py: {row['state']}: up is set at the lowest load", file=sys.stderr)
+            continue
+        error, index = found
+        above = np.nonzero(measure.column(waves, "v(up)") > row["threshold_v"])[0]
+        points += int(above[0]) if above.size else load.size
+        if worst is None or error > worst[0]:
+            worst = (error, row["count"], float(residue[index]), float(load[index]))
+
+    if worst is None:
+        raise MeasureError("no parked state holds")
+    return {
+        "park_points": points,
+        "park_failures": problems,
+        "error_pct": 100.0 if problems else worst[0],
+        "error_units_on": worst[1],
+        "error_residue_units": worst[2],
+        "error_load_ma": worst[3] * 1e3,
+    }
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("reg", "powerup", "powerup_slow", "step"):
-        print("usage: post.py reg|powerup|powerup_slow|step [option=value]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in ("reg", "powerup", "powerup_slow", "step", "loop", "park"):
+        print("usage: post.py reg|powerup|powerup_slow|step|loop|park [option=value]", file=sys.stderr)
         return 2
 
     bench = argv[1]
     options = dict(item.split("=", 1) for item in argv[2:])
+    if bench in ("loop", "park"):
+        figures = loop_figures(run_dir()) if bench == "loop" else park_figures(run_dir())
+        for name, value in figures.items():
+            emit(name, value)
+        return 0
+
     waves = measure.read_wrdata(os.path.join(run_dir(), options.get("file", f"{bench}.dat")))
 
     if bench == "reg":

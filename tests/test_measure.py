@@ -299,3 +299,175 @@ def test_slow_unit_on_while_clear_holds_is_counted():
 def test_slow_clear_never_released_fails():
     with pytest.raises(MeasureError):
         post.powerup_slow_figures(_synthetic_slow(30e-6), 22e-6)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def test_read_wrdata_complex_pair():
+    waves = measure.read_wrdata(os.path.join(CASES, "wrdata_complex.dat"), scale="frequency")
+    assert list(waves) == ["frequency", "loop"]
+    assert waves["loop"][1] == pytest.approx(0.99960537162 - 0.019861335591j)
+
+
+@pytest.mark.parametrize("name, scale", [("wrdata_split_pair.dat", "frequency"), ("wrdata_complex.dat", "time")])
+def test_read_wrdata_bad_pair_or_scale_fails(name, scale):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(os.path.join(CASES, name), scale=scale)
+
+
+def _two_pole(points_per_decade=40, sign=1.0, gain=1.0):
+    # 80 dB with a pole at 100 Hz, so unity gain falls at the second pole, 1 MHz
+    frequency = np.logspace(1, 9, 8 * points_per_decade + 1)
+    s = 2j * np.pi * frequency
+    pole = 2 * np.pi * 1e6
+    return frequency, sign * gain * 1e4 / (1 + s / (pole / 1e4)) / (1 + s / pole)
+
+
+def test_phase_margin_two_pole_known_answer():
+    # |T| = 1 where x^2 (1 + x^2) = 1 with x = f / 1 MHz, so x^2 = (sqrt(5) - 1) / 2
+    x = np.sqrt((np.sqrt(5) - 1) / 2)
+    margin, crossover = measure.phase_margin(*_two_pole())
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(x)), abs=0.2)
+    assert crossover == pytest.approx(x * 1e6, rel=0.01)
+
+
+def test_phase_margin_follows_gain():
+    # twice the gain moves the crossover up and the margin down
+    low, low_f = measure.phase_margin(*_two_pole())
+    high, high_f = measure.phase_margin(*_two_pole(gain=2.0))
+    assert high < low - 10
+    assert high_f > 1.4 * low_f
+
+
+def test_phase_margin_positive_loop_has_none():
+    assert measure.phase_margin(*_two_pole(sign=-1.0)) == (0.0, None)
+
+
+def test_phase_margin_takes_worst_of_several_crossings():
+    frequency, loop = _two_pole()
+    # a resonant bump that lifts the gain back over unity near 3 MHz, at about -170 degrees
+    bump = 1 + 20 * np.exp(-(np.log(frequency / 3e6) / 0.1) ** 2) * np.exp(-1j * np.radians(10))
+    margin, crossover = measure.phase_margin(frequency, loop * bump)
+    assert margin < 20
+    assert crossover > 2e6
+
+
+def test_phase_margin_without_gain_has_none():
+    assert measure.phase_margin(*_two_pole(gain=1e-6)) == (0.0, None)
+
+
+def test_phase_margin_garbled_fails():
+    frequency, loop = _two_pole()
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency[::-1], loop)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency[:2], loop[:2])
+    spoiled = loop.copy()
+    spoiled[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, spoiled)
+    # a sweep that stops before the crossover cannot give a margin
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency[:150], loop[:150])
+
+
+# ----------------------------------------------------------------------------
+# Parked states
+# ----------------------------------------------------------------------------
+
+def test_parked_error_stops_at_up():
+    vout = np.array([0.601, 0.598, 0.590, 0.585, 0.500])
+    up = np.array([0.0, 0.0, 0.0, 1.1, 1.1])
+    error, index = measure.parked_error_pct(vout, up, 0.6, 0.55)
+    assert error == pytest.approx(100 * 0.010 / 0.6)
+    assert index == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_parked_error_picks_worst_in_both_orders(order):
+    vout = np.array([0.606, 0.597, 0.594])[::order]
+    error, _ = measure.parked_error_pct(vout, np.zeros(3), 0.6, 0.55)
+    assert error == pytest.approx(1.0)
+
+
+def test_parked_error_up_set_at_first_point_is_none():
+    assert measure.parked_error_pct(np.full(3, 0.6), np.full(3, 1.1), 0.6, 0.55) is None
+
+
+def test_parked_error_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.parked_error_pct(np.full(3, 0.6), np.zeros(2), 0.6, 0.55)
+    with pytest.raises(MeasureError):
+        measure.parked_error_pct(np.array([0.6, np.nan]), np.zeros(2), 0.6, 0.55)
+    with pytest.raises(MeasureError):
+        measure.parked_error_pct(np.full(3, 0.6), np.zeros(3), 0.0, 0.55)
+
+
+# ----------------------------------------------------------------------------
+# Loop and park figures from written states
+# ----------------------------------------------------------------------------
+
+def _write_ac(path, frequency, loop):
+    with open(path, "w") as handle:
+        handle.write(" frequency loop loop\n")
+        for f, value in zip(frequency, loop):
+            handle.write(f" {f:.10e} {value.real:.10e} {value.imag:.10e}\n")
+
+
+def _loop_folder(folder, gains, noload_gain=1.0, error_mv=0.5):
+    lines = ["state count load_a residue_units vout_error_mv"]
+    for index, gain in enumerate(gains):
+        name = f"loop_n{index}_s1.dat"
+        _write_ac(os.path.join(folder, name), *_two_pole(points_per_decade=8, gain=gain))
+        lines.append(f"{name} {index} {1e-3 * (index + 1)} 0.5 {error_mv}")
+    _write_ac(os.path.join(folder, "loop_noload.dat"), *_two_pole(points_per_decade=8, gain=noload_gain))
+    lines.append("loop_noload.dat 0 0 0 0.1")
+    with open(os.path.join(folder, "loop_states.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def test_loop_figures_worst_state(tmp_path):
+    _loop_folder(str(tmp_path), [1.0, 4.0, 0.5])
+    figures = post.loop_figures(str(tmp_path))
+    assert figures["loop_cases"] == 3
+    assert figures["op_failures"] == 0
+    assert figures["pm_worst_units_on"] == 1
+    assert figures["pm_deg"] == pytest.approx(measure.phase_margin(*_two_pole(8, gain=4.0))[0])
+    assert figures["pm_noload_deg"] > figures["pm_deg"]
+
+
+def test_loop_figures_lost_operating_point_zeroes_margin(tmp_path):
+    _loop_folder(str(tmp_path), [1.0, 1.0], error_mv=35.0)
+    figures = post.loop_figures(str(tmp_path))
+    assert figures["op_failures"] == 2
+    assert figures["pm_deg"] == 0.0
+
+
+def test_loop_figures_garbled_state_list_fails(tmp_path):
+    _loop_folder(str(tmp_path), [1.0])
+    with open(os.path.join(str(tmp_path), "loop_states.txt"), "a") as handle:
+        handle.write("loop_n9_s1.dat 9 0.001\n")
+    with pytest.raises(MeasureError):
+        post.loop_figures(str(tmp_path))
+
+
+def test_park_figures_worst_count(tmp_path):
+    folder = str(tmp_path)
+    lines = ["state count vref_v threshold_v"]
+    for count, sag in ((0, 0.002), (1, 0.009), (2, 0.004)):
+        name = f"park_n{count}.dat"
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(" i-sweep v(vout) v(up) i(vres) i(vunit)\n")
+            for k in range(6):
+                up = 1.1 if k >= 4 else 0.0
+                handle.write(f" {1e-3 * (k + 1)} {0.6 - sag * k / 3} {up} {-1e-3 * k} {-2e-3}\n")
+        lines.append(f"{name} {count} 0.6 0.55")
+    with open(os.path.join(folder, "park_states.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    figures = post.park_figures(folder)
+    assert figures["error_pct"] == pytest.approx(100 * 0.009 / 0.6)
+    assert figures["error_units_on"] == 1
+    assert figures["error_residue_units"] == pytest.approx(1.5)
+    assert figures["park_points"] == 12

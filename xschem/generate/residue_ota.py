@@ -20,7 +20,7 @@ SIZE = {
     "nf":  ("2u",    "2u",    1),
     "pf":  ("4u",    "2u",    2),
     "pg":  ("4u",    "2u",    2),
-    "sl":  ("120u",  "2u",    60),
+    "sl":  ("40u",   "2u",    20),
     "se":  ("0.6u",  "0.13u", 1),
     "na":  ("2u",    "1u",    1),
     "nt":  ("4u",    "1u",    2),
@@ -30,13 +30,15 @@ SIZE = {
     "pq":  ("2u",    "1u",    1),
     "pn":  ("16u",   "2u",    8),
     "nc":  ("1u",    "2u",    1),
-    "nt2": ("24u",   "1u",    6),
+    "nt2": ("6u",    "0.2u",  2),
     "nr":  ("8u",    "4u",    2),
     "ni":  ("96u",   "1u",    24),
     "ps":  ("96u",   "2u",    48),
     "pc":  ("32u",   "0.5u",  8),
     "nn":  ("32u",   "1u",    8),
-    "nkt": ("32u",   "1u",    8),
+    "nkt": ("8u",    "0.2u",  2),
+    "rf":  ("0.15u", "5u",    1),
+    "rs":  ("0.5u",  "0.5u",  1),
     "nm":  ("32u",   "4u",    8),
     "res": ("60u",   "0.13u", 12),
     "hs":  ("1u",    "2u",    1),
@@ -121,7 +123,7 @@ mos("nmos", "MSK", 0, -900, "vout", "ibias", "gnd", "gnd", "nk", "minimum load: 
 mos("nmos", "MFN", 0, -750, "pfloor", "ibias", "gnd", "gnd", "nf", "floor: ibias/5")
 mos("pmos", "MFP", 0, -600, "pfloor", "pfloor", "vin", "vin", "pf", "floor diode")
 mos("pmos", "MFO", -350, -600, "nadapt", "pfloor", "vin", "vin", "pg", "floor into adaptive diode: 1 uA")
-mos("pmos", "MSL", -350, -450, "slim", "pfloor", "vin", "vin", "sl", "sense clamp: 30 uA, sets gm1 at heavy load")
+mos("pmos", "MSL", -350, -450, "slim", "pfloor", "vin", "vin", "sl", "sense clamp: 10 uA, sets gm1 at heavy load and keeps the stack in saturation at the window top")
 mos("pmos", "MSE", 0, -450, "nadapt", "vctrl", "slim", "vin", "se", "sense: 1/100 of the residue")
 
 # ----------------------------------------------------------------------------
@@ -130,9 +132,13 @@ mos("pmos", "MSE", 0, -450, "nadapt", "vctrl", "slim", "vin", "se", "sense: 1/10
 
 text("adaptive bias (Ia = floor + sense)", 0, -300, 0.3)
 mos("nmos", "MA", 0, -200, "nadapt", "nadapt", "gnd", "gnd", "na", "adaptive diode: Ia")
-mos("nmos", "MT", 0, -50, "tail", "nadapt", "gnd", "gnd", "nt", "tail: 2 Ia")
-mos("nmos", "MBP", 0, 100, "vbp", "nadapt", "gnd", "gnd", "np", "vbp branch: Ia")
-mos("nmos", "MBQ", 0, 250, "vbpc", "nadapt", "gnd", "gnd", "nq", "vbpc branch: Ia")
+mos("nmos", "MRF", -350, -200, "nadapt", "vin", "nadf", "gnd", "rf",
+    "adaptive filter: about 0.3 MOhm into CA, keeps the sense loop out of the residue loop's crossover")
+mos("nmos", "MRS", -350, -50, "nadapt", "biased_n", "nadf", "gnd", "rs",
+    "filter bypass while the hold is on, so the bias comes up with the input ramp")
+mos("nmos", "MT", 0, -50, "tail", "nadf", "gnd", "gnd", "nt", "tail: 2 Ia")
+mos("nmos", "MBP", 0, 100, "vbp", "nadf", "gnd", "gnd", "np", "vbp branch: Ia")
+mos("nmos", "MBQ", 0, 250, "vbpc", "nadf", "gnd", "gnd", "nq", "vbpc branch: Ia")
 mos("pmos", "MPB", 0, 400, "vbp", "vbp", "vin", "vin", "pb", "vbp diode: sources carry 3 Ia")
 mos("pmos", "MPQ", 0, 550, "vbpc", "vbpc", "vin", "vin", "pq",
     "vbpc diode: low, MCO is a switch at the top, 2u is best for the VOUT error at ff")
@@ -140,7 +146,7 @@ mos("pmos", "MPN", 0, 700, "vbnc", "vbp", "vin", "vin", "pn", "vbnc branch: Ia/2
 mos("nmos", "MNC", 0, 850, "vbnc", "vbnc", "gnd", "gnd", "nc", "vbnc diode: mirror Vds near 0.1 V")
 mos("pmos", "MPR", 0, 1000, "vbnc2", "vbp", "vin", "vin", "pn", "vbnc2 branch: Ia/2")
 mos("nmos", "MNT", 0, 1150, "vbnc2", "vbnc2", "nrep", "gnd", "nt2",
-    "replica of MKT, 24u sets the VOUT error at ff, no load")
+    "replica of MKT at 3/4 of its width, sets the VOUT error at ff, no load")
 mos("nmos", "MNR", 0, 1300, "nrep", "nrep", "gnd", "gnd", "nr", "replica of MNM at its current density")
 
 # ----------------------------------------------------------------------------
@@ -157,7 +163,7 @@ mos("pmos", "MCO", 700, -450, "vctrl", "vbpc", "fold_out", "vin", "pc", "cascode
 mos("pmos", "MCM", 700, -300, "mirror", "vbpc", "fold_mir", "vin", "pc", "cascode: matched to MCO")
 mos("nmos", "MKM", 700, -150, "mirror", "vbnc", "ncm", "gnd", "nn", "mirror cascode: matched to MKO")
 mos("nmos", "MKO", 700, 0, "nkt", "vbnc", "nco", "gnd", "nn", "Ahuja cascode: gm 2x input gm damps the Cc loop")
-mos("nmos", "MKT", 700, 150, "vctrl", "vbnc2", "nkt", "gnd", "nkt", "top cascode: holds MKO drain at the mirror node")
+mos("nmos", "MKT", 700, 150, "vctrl", "vbnc2", "nkt", "gnd", "nkt", "top cascode: holds MKO drain at the mirror node, small and short for a light vctrl")
 mos("nmos", "MNM", 700, 300, "ncm", "mirror", "gnd", "gnd", "nm",
     "mirror: W/L 8, low Vdsat at the clamp, Vgs still clears MKM at ff")
 mos("nmos", "MNO", 700, 450, "nco", "mirror", "gnd", "gnd", "nm", "mirror: matched to MNM")
@@ -171,7 +177,7 @@ mos("pmos", "MR", 1400, -1050, "vout", "vctrl", "vin", "vin", "res", "residue: t
 cmim("CC", 1400, -900, "vout", "nkt", "cc",
      "Ahuja into MKT source: 5.4 pF, wakes the residue from no load, MKO sits in triode at ff")
 cmim("CCP", 1900, -900, "vout", "fold_out", "ccp", "Ahuja into MCO source: 1.6 pF, no limit on rising edges")
-cmim("CA", 1400, -800, "nadapt", "gnd", "ca", "2 pF: adaptive bias settles below crossover")
+cmim("CA", 1400, -800, "nadf", "gnd", "ca", "2 pF: with MRF, adaptive bias settles in about 0.5 us")
 cmim("CBN", 1400, -700, "vbnc", "gnd", "cbn", "0.5 pF: cascode gate bypass")
 cmim("CBP", 1400, -600, "vin", "vbpc", "cbp", "0.5 pF: cascode gate bypass")
 
