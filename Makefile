@@ -60,7 +60,7 @@ sim: check-args extract
 	signoff sim $(CONFIG) reg --corner $(CORNER) $(AT)
 
 corners: extract
-	signoff sim $(CONFIG) reg loop step edges --corner tt,ss,ff --at vref=0.6,0.9
+	signoff sim $(CONFIG) reg loop park step edges --corner tt,ss,ff --at vref=0.6,0.9
 
 mc: check-args extract
 	signoff sim $(CONFIG) offset ota_offset edges --corner $(CORNER) $(AT) --samples 30

@@ -175,3 +175,59 @@ before.
 At every crossing the register fills to 16 units and drains to 0, with no thermometer-order violation, no move
 while frozen and no unit on during power-up.
 
+
+6 Residue OTA and register after the change for 1.08 V and 125 C
+================================================================
+
+The residue OTA's adaptive bias, sense clamp and top cascode changed after the runs above (design notes 1.20), so
+``make crossings`` was run again on the circuits of commit 277b5d0 (2026-12-23), drawn core extracted, shift
+stages and controller as schematics. The table gives the figures, with the edges as the range over the two
+samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Residue floor, 0.6 / 0.9 V (units, row 2.3 at ss)
+     - dn edge, 0.6 / 0.9 V (units, row 0.15 to 0.3)
+     - up edge, 0.6 / 0.9 V (units, row 1.5 to 1.6)
+     - Stage delay, register (ns, row 6)
+     - Lockout (ns, row 15 to 30)
+   * - ss_hot
+     - 2.480 / 2.643
+     - 0.253 to 0.254 / 0.191 to 0.196
+     - 1.526 to 1.566 / 1.377 to 1.470
+     - 4.99
+     - 22.98
+   * - ff_cold
+     - 2.775 / 2.840
+     - 0.267 to 0.268 / 0.237 to 0.238
+     - 1.636 to 1.691 / 1.525 to 1.595
+     - stop at 432 ns
+     - stop at 432 ns
+   * - ff_low
+     - 2.540 / 2.671
+     - 0.241 to 0.244 / 0.183 to 0.188
+     - 1.502 to 1.550 / 1.413 to 1.520
+     - 4.36
+     - 20.37
+   * - ss_passive_fast
+     - 2.672 / 2.798
+     - 0.273 to 0.274 / 0.216 to 0.220
+     - 1.550 to 1.613 / 1.383 to 1.495
+     - 5.89
+     - 25.14
+   * - ff_passive_slow
+     - 2.628 / 2.718
+     - 0.257 to 0.259 / 0.224 to 0.227
+     - 1.586 to 1.628 / 1.470 to 1.525
+     - 4.85
+     - 23.09
+
+The 10 uA sense clamp lifts the residue floor over 2.3 units at every crossing (2.480 at ss_hot and 2.540 at
+ff_low, against 2.240 and 2.273). The dn edge stays in its band, and the up edge leaves 1.5 to 1.6 at ten of the
+twenty samples, the miss of edge_up. At the four crossings that run through, the register fills to 16 units and
+drains to 0 with no thermometer-order violation and no move while frozen. At ff_cold the register bench stops in
+ngspice at 432.3 ns with a time step too small at node vbn. The same bench stops at the same time on commit
+65ada51, before this change, so the stop comes from the controller's changes after section 5 (design notes 4.16)
+and not from the OTA; it stands in signoff/pending under the crossings key.

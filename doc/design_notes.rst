@@ -179,9 +179,98 @@ The table gives the first dip and the reason each was dropped.
 ------------------------------------------------
 
 With the window cell on vctrl, every operating point at ss needed gmin stepping, and the 119 points of the sweep ran
-past the bench's time limit. The bench now skips unit counts that cannot hold the load and retries a failed point
-once by stepping the load up from zero at the same count. Without the shunt resistance on every node (rshunt) 13
-points still failed at ss, VREF 0.6 V. The window alone needs gmin stepping there, and the shunt was kept.
+past the bench's time limit. The bench now runs only the unit counts that can hold a load from 0.5 to 15 mA, and
+places its states by a DC sweep of the load at each count (6.10). Without the shunt resistance on every node
+(rshunt) 13 points still failed at ss, VREF 0.6 V. The window alone needs gmin stepping there, and the shunt was
+kept.
+
+1.20 Residue loop at 1.08 V and 125 C
+-------------------------------------
+
+At 1.08 V and 125 C the pass units have 0.18 V across them at VREF 0.9 V and sit in triode, so the gain from vctrl
+to VOUT falls to -20 to -28 dB with 6 to 13 units on. The sign-off corners never reach that point, because the
+low input is cold there (ss, 1.08 V, -40 C) and the hot corner has 1.32 V. On the extracted core three rows failed
+at 1.08 V and 125 C: phase margin 31.7 degrees (ss, 13 units, residue 0.22 unit), droop 142.3 mV (ss) and
+|VOUT-VREF| 2.29 % with 1.5 units of residue (ff, VREF 0.6 V, one unit on).
+
+Phase margin. With the sense copy's gate held at its operating point the same state kept 88.7 degrees (loop
+testbench outside CI, extracted OTA), so the adaptive bias was the cause. The sense current reaches the tail at
+once, but the folding sources and the mirror only behind the vbp and mirror poles (about 6 and 8 MHz), so near
+1 MHz the adaptive path sinks 5 to 11 uS from vctrl. With the units in triode the residue loop's own
+transconductance, gm1 times the output stage's gain, is only about 3.5 uS. At 13 units and 13.48 mA the loop was
+positive at DC and crossed unity 6 degrees from -1 (the old loop bench, which added 180 degrees to the phase of its
+first falling crossing, could not show this; 6.10). The mirrors of the adaptive bias (MT, MBP, MBQ) now take their
+gate from nadf, which MRF, a 0.15 um by 5 um NMOS with its gate at VIN, feeds from the adaptive diode into the 2 pF
+of CA, about 0.5 us. Holding the sense at its no-load value moved the droop by 0.3 mV (droop testbench with the
+units held off, tt, 1.08 V, 125 C), so the droop does not need a fast adaptive bias. MRS shorts the filter while
+the start-up hold is on: without it the bias came up behind the filter and VOUT entered the 2 % band at 5.95 us at
+ss, VREF 0.9 V (start-up testbench with the units held off), after the 4.5 us where the no-load error is read.
+
+VOUT error at the window top. At the up edge the residue carries 1.5 units and the sense current sat at its 30 uA
+clamp, so the output branch carried 62 uA and the three-device NMOS stack (MKT, MKO, MNO) needed about 0.4 V at
+125 C, while vctrl sat at 0.27 to 0.28 V. The clamp is now 10 uA (MSL 40 um), which keeps the stack in saturation
+down to the window top.
+
+Droop. From no load vctrl falls from 0.72 to 0.81 V to the lower threshold near 0.26 V before a unit is added, and
+over the first 15 ns the pull-down current rises only from 4 to 11 uA: the Ahuja path raises it as e to the drop of
+nkt over n times the thermal voltage, 45 mV at 125 C against 26 mV at -40 C, so the droop grows with temperature.
+Every 50 fF on vctrl costs about 14 mV there. MKT and its replica MNT are now 8 um by 0.2 um and 6 um by 0.2 um
+(the same ratio as 32 by 1 and 24 by 1), which lightens vctrl and takes about 20 mV off the droop, and MKT is drawn
+at the end of the first bottom row, under MCO, which shortens vctrl's track from 48 to 32 um and its wiring from
+38.2 to 27.1 fF (extraction of the drawn OTA).
+
+The fresh-clone CI run of commit 277b5d0 gives, on the extracted core at 1.08 V and 125 C, a phase margin of 70.5
+to 80.4 degrees across the window (70.4 to 81.8 at no load), droop of 109.4, 115.2 and 106.6 mV at tt, ss and ff
+(137.9, 142.3 and 133.5 mV before) and a worst parked VOUT error of 1.31 % (ss, VREF 0.6 V). The droop at ss is
+4.8 mV inside its 120 mV. At the sign-off corners the droop at VREF 0.9 V fell from 90.0, 96.5 and 115.3 mV to
+71.6, 81.2 and 90.5 mV, the phase margin across the window is 67.5 to 81.8 degrees, the no-load error is at most
+0.553 % (ff, VREF 0.6 V) and the quiescent current at tt is 158.5 uA, as before. Start-up at ss, VREF 0.9 V takes
+4.61 us against 4.49 us, so the no-load error, read from 4.5 us, is 0.392 % there.
+
+1.21 Trials at 1.08 V and 125 C that were dropped
+-------------------------------------------------
+
+Each trial was run on the schematic OTA with the extracted window, on a droop testbench (0 to 15 mA in 100 ns from
+no load, units held off, VOUT at the up comparator's decision), on DC operating points with the residue parked up
+to the up edge, and at no load, all outside CI. The table gives the figure that decided each one. The design kept
+has 106.0 and 105.4 mV (tt and ss, 1.08 V, 125 C), -1.30 % at the window top and +0.55 % at no load at ff on the
+same testbenches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Result
+     - Reason dropped
+   * - Two-device output stack: MKT and its replica removed, MKO's drain on vctrl, CC on nco
+     - droop 99.7 and 101.5 mV, window top -1.03 %
+     - no-load error +2.27 % at ff, VREF 0.6 V (+2.28 % in reg on its extraction). At the floor current the
+       mirror's gate sits at 0.136 V at ff, 125 C, so MKM runs in triode with 27 mV across it while MKO
+       saturates, and nco sits 63 mV above ncm
+   * - The same with MKO 8 to 24 um wide and 1 or 2 um long, vbnc diode 1 or 2 um (ten trials)
+     - no-load error -2.05 to +1.76 %, window top -1.81 to -9.65 %
+     - no trial held both within 1 and 1.5 %
+   * - The same with a mirror of W/L 2 or 1 instead of 8
+     - no-load error +1.62 and +1.83 %
+     - window top -4.5 and -8.7 % (the mirror's saturation voltage at the clamp current)
+   * - The same with MKT's gate held at 0.6 or 0.75 V
+     - no-load error +2.01 and +2.09 %
+     - the error comes from MKM in triode, not from MKO's drain voltage
+   * - A separate Ahuja current buffer at 0.3 uA into vctrl
+     - droop 181 to 198 mV
+     - the buffer's small gm conveys little of CC's current
+   * - Folding sources at 3.5 Ia, tail at 1.5 Ia, MKT 32 um by 0.5 um
+     - droop 108.5 mV
+     - window top -3.35 %, 1.9 uA more quiescent current
+   * - Minimum-load sink at 24 uA
+     - droop 111.8 mV
+     - 18 uA more quiescent current
+   * - CC at 7.35 pF
+     - droop 2 mV lower
+     - VOUT enters the 2 % band at 5.02 us at ss, after the no-load window opens
+   * - A transmission gate of 0.15 um by 20 um and 0.5 pF filtering the sense gate
+     - phase margin 69.7 degrees or more
+     - its channel on vctrl adds about 7 mV of droop
 
 2 Window
 ========
@@ -1222,3 +1311,23 @@ reg. powerup_slow fell to a third because the clear of 4.16 now releases above V
 every unit on in dropout and off again. powerup and reg are now half of the total, and most of their points sit at
 the 2 ns step limit on stretches where nothing switches. Every attempt at larger steps stopped ngspice in a snap
 of a latch, a Schmitt trigger or a comparator (6.8), so the budget is not met and stays on the pending list.
+
+6.10 Loop bench across the window
+---------------------------------
+
+The loop bench broke the loop with 1 MH from VOUT to vfb and 1 kF from vfb to the AC source, ran fixed loads of 0
+to 15 mA, and took the phase of the first falling 0 dB crossing plus 180 degrees as the margin. Three faults came
+out at 1.08 V and 125 C. Fixed loads never parked the residue near an edge of the window. A loop that is positive
+at DC has a phase near 180 degrees there, so its margin read over 360 degrees and passed. And on the new
+extraction SPARSE's AC solution turned to noise above about 100 kHz at some states (ss, 125 C, three units, 0.22
+unit of residue read 0.5 degrees, and 85.8 degrees with KLU); with 1 kH and 1 F it still did at other states.
+
+The AC source now sits in series between VOUT and the OTA's feedback gate. The gate draws no current and VOUT's
+impedance is a fraction of an ohm, so the ratio of the two sides is the loop gain, and the operating point is the
+closed loop's. At each unit count that 0.5 to 15 mA can reach (every count up to three, then every other one and
+always the highest), a DC sweep of the load finds where up rises, and the loop is run at 0.15 unit of residue (the
+lowest dn edge the window may have) and just below up. model/post.py reads each state's loop gain and takes the
+least distance from -1 over every unity crossing. A state that is below unity or positive at the lowest frequency,
+or whose VOUT sits more than 20 mV from VREF, has no margin and sets the row to zero. The park bench sweeps the load
+the same way at every count and gives the worst |VOUT-VREF| before up rises.
+

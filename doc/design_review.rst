@@ -7,8 +7,8 @@ lovtrak design review
 
 The architecture was reviewed by reading and hand calculation against the specification before any circuit was
 drawn, and a second reading of the plan raised two more cases. The waveforms of the first whole-regulator sign-off
-runs were then read at ss and ff, which raised the cases W1 to W5, and the waveforms of every node of reg at tt,
-VREF 0.6 V on the extracted core raised W6. Each case below was worked through at its worst corner. The table
+runs were then read at ss and ff, which raised the cases W1 to W5, the waveforms of every node of reg at tt,
+VREF 0.6 V on the extracted core raised W6, and runs at 1.08 V and 125 C raised W7. Each case below was worked through at its worst corner. The table
 gives the failing case, its severity, the fix that the design now carries, and the bench or row that covers it. A
 row named here is a row of the sign-off configuration or of the locked limits.
 
@@ -160,6 +160,11 @@ row named here is a row of the sign-off configuration or of the locked limits.
        ff with one unit per request (design notes 4.8, 2.16)
      - ``regulates_tt``, ``iq``, ``vout_error``, ``droop``, ``limit_cycle_15ma``, ``ripple_15ma``,
        ``cmp_release_up``, ``cmp_release_dn``, ``step_units``
+   * - W7
+     - At 1.08 V and 125 C the adaptive bias left 32 degrees, the window top 2.29 % and droop 142 mV
+     - serious
+     - Filtered adaptive bias, 10 uA clamp, smaller top cascode (design notes 1.20)
+     - ``pm_hot``, ``window_error_hot``, ``droop_hot``
 
 2 First-step hold-off, reviewed and not built
 =============================================

@@ -27,26 +27,29 @@ Inside the window nothing switches, so there is no clock and no limit cycle at s
 The whole regulator is drawn as transistors and simulated in ngspice. The core (residue_ota with the residue PMOS,
 and window) is drawn by `layout/core.tcl` in Magic, passes the kit's DRC with no error and matches its schematic
 in LVS, and every regulator bench simulates its extraction, the OTA's with its parallel long fingers merged
-(design notes 6.6). The pass array, the shift register and the controller
-stay schematic. The regulator settles after the 0 to 15 mA step at tt, ss and ff and both VREF with one unit per
-request (design notes 2.16, 4.9). The window's replicas are servoed to VREF, so its edges settle during the input
-ramp, and the clear holds the register until both threshold servos are in regulation, so a start under load
-switches no unit on and off (design notes 4.12, 4.16). Every bench runs with one simulator setting (gear, reltol
-1e-4, rshunt 1e10, trtol 1; design notes 4.10), and every figure is read from the simulator's own time points
-(design notes 4.14). The offsets and edges are found by DC sweeps (design notes, section 6), and `.ci/run` prints
-its wall time and its CPU time, children included, against a budget of 7200 s. Still open: the window's up edge,
-start-up rows for slow ramps under load, the stability of the threshold servos, the CPU budget of CI (8,571 s
-against 7,200 s), the Python model and its yield, the Ahuja fault and the datasheet. Every row that is not met,
-and every part that is not built, is listed in `signoff/pending`, which CI prints.
+(design notes 6.6). The pass array, the shift register and the controller stay schematic. The regulator settles
+after the 0 to 15 mA step at tt, ss and ff and both VREF with one unit per request (design notes 2.16, 4.9). The
+window's replicas are servoed to VREF, so its edges settle during the input ramp, and the clear holds the register
+until both threshold servos are in regulation, so a start under load switches no unit on and off (design notes
+4.12, 4.16). The OTA's adaptive bias reaches its mirrors through a filter of about 0.5 us, so it stays out of the
+residue loop's crossover when the pass units sit in triode at 1.08 V and 125 C, and the regulator is also judged
+there (design notes 1.20). Every bench runs with one simulator setting (gear, reltol 1e-4, rshunt 1e10, trtol 1;
+design notes 4.10), and every figure is read from the simulator's own points (design notes 4.14). The offsets and
+edges are found by DC sweeps (design notes, section 6), the phase margin and the VOUT error across the window by
+DC sweeps of the load at each unit count (design notes 6.10), and `.ci/run` prints its wall time and its CPU time,
+children included, against a budget of 7200 s. Still open: the window's up edge, start-up rows for slow ramps
+under load, the stability of the threshold servos, the CPU budget of CI (9,230 s against 7,200 s), the Python
+model and its yield, the Ahuja fault and the datasheet. Every row that is not met, and every part that is not
+built, is listed in `signoff/pending`, which CI prints.
 
 ## 2 Results
 
-The figures come from `.ci/run` in a fresh clone of commit 1869c76 (2026-12-22, 8 cores, empty HOME, the shared
-folder beside it), which runs `signoff run` on signoff/core.toml and signoff/lovtrak.toml. It exited 0 after 1355 s
-of wall time and 8,571 s of CPU (user plus system, children included), against a CPU budget of 7200 s that is not
-met yet. Later commits change only text. Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C).
-"Extracted" marks a figure simulated on the extraction of the drawn core, with the pass array, register and
-controller as schematics.
+The figures come from `.ci/run` in a fresh clone of commit 277b5d0 (2026-12-23, 8 cores, empty HOME, the shared
+folder beside it), which runs `signoff run` on signoff/core.toml and signoff/lovtrak.toml. It exited 0 after 1427 s
+of wall time and 9,230 s of CPU (user plus system, children included), against a CPU budget of 7200 s that is not
+met yet. Later commits change only text. Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C),
+and the rows marked hot run each process corner, with its passives, at 1.08 V and 125 C. "Extracted" marks a figure
+simulated on the extraction of the drawn core, with the pass array, register and controller as schematics.
 
 The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 
@@ -54,52 +57,57 @@ The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 |---|---|---|---|---|---|
 | DRC errors, residue_ota / window | 0 | 0 / 0 | | | layout |
 | LVS | match | match / match | | | layout |
-| Area, residue_ota / window | printed | 25933 / 25383 um2 | | | layout |
-| Phase margin, 0.5 to 15 mA, VREF 0.6 / 0.9 V (loop) | 45 deg | 61.4 / 73.5 | 60.7 / 64.0 | 78.0 / 74.0 | extracted |
+| Area, residue_ota / window | printed | 26267 / 25383 um2 | | | layout |
+| Phase margin across the window, 0.5 to 15 mA, VREF 0.6 / 0.9 V (loop) | 45 deg | 74.0 / 77.1 | 67.5 / 68.5 | 81.8 / 81.6 | extracted |
 | Comparator offset sigma, upper edge (offset, 30 samples) | 5 mV | 1.88 | 1.79 | 2.21 | extracted |
 | Comparator offset sigma, lower edge (offset, 30 samples) | 5 mV | 2.31 | 2.02 | 2.55 | extracted |
 | Fault fault_pair_swap | caught | caught by LVS of residue_ota | | | layout |
 | Fault fault_cmp_length (cmp_hi_offset) | caught | 4.48 to 5.27 mV over the three corners, 5.27 at ff | | | extracted |
 
-The regulator is judged by `signoff/lovtrak.toml` on the extracted core, which ended SIGNOFF OPEN: 35 of 38 rows
+The regulator is judged by `signoff/lovtrak.toml` on the extracted core, which ended SIGNOFF OPEN: 40 of 43 rows
 met, and the other three (edge_up, model_droop, model_yield) stand in `signoff/pending`. Figures are VREF 0.6 / 0.9 V
 where two are given.
 
 | Row (bench) | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| VOUT error at 0.5, 5 and 15 mA (reg) | 2 % | 0.617 / 0.061 | 0.027 / 0.064 | 0.546 / 0.255 | extracted |
-| Droop, 0 to 15 mA in 100 ns (reg; the row is at VREF 0.9 V) | 120 mV | 86.9 / 90.0 | 139.0 / 96.5 | 117.0 / 115.3 | extracted |
-| Ripple at 5 mA (reg) | 10 mV | 0.0001 / 0.0004 | 0.0011 / 0.0006 | 0.0001 / 0.0002 | extracted |
+| VOUT error at 0.5, 5 and 15 mA (reg) | 2 % | 0.023 / 0.029 | 0.037 / 0.042 | 0.560 / 0.251 | extracted |
+| VOUT error with the residue parked up to the up edge, 0.5 to 15 mA (park) | 2 % | 0.196 / 0.052 | 0.200 / 0.043 | 0.907 / 0.412 | extracted |
+| The same, hot (park) | 2 % | 1.145 / 0.374 | 1.310 / 0.322 | 1.239 / 0.560 | extracted |
+| Droop, 0 to 15 mA in 100 ns (reg; the row is at VREF 0.9 V) | 120 mV | 68.8 / 71.6 | 133.4 / 81.2 | 92.1 / 90.5 | extracted |
+| Droop, hot, VREF 0.9 V (reg) | 120 mV | 109.4 | 115.2 | 106.6 | extracted |
+| Ripple at 5 mA (reg) | 10 mV | 0.0002 / 0.0008 | 0.0033 / 0.0103 | 0.0003 / 0.0232 | extracted |
 | Switchings at 5 mA and at 15 mA (reg) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted |
-| Start-up (reg) | 10 us | 3.01 / 3.06 | 4.48 / 4.49 | 2.19 / 1.80 | extracted |
-| Start-up overshoot (reg) | 5 % | 0.020 / 0.018 | 0 / 0.003 | 3.85 / 1.69 | extracted |
-| VOUT error at no load (reg) | 1 % | 0.020 / 0.018 | 0.198 / 0.147 | 0.214 / 0.118 | extracted |
+| Start-up (reg) | 10 us | 2.95 / 3.10 | 4.47 / 4.61 | 2.17 / 2.01 | extracted |
+| Start-up overshoot (reg) | 5 % | 0.026 / 0.020 | 0 / 0 | 3.16 / 0.30 | extracted |
+| VOUT error at no load (reg) | 1 % | 0.025 / 0.019 | 0.159 / 0.392 | 0.553 / 0.303 | extracted |
 | Quiescent current (reg) | 160 uA | 158.5 / 158.3 | | | extracted |
-| Phase margin, 0.5 to 15 mA (loop) | 45 deg | 61.4 / 73.5 | 60.7 / 64.1 | 78.1 / 74.0 | extracted |
-| Phase margin at no load (loop) | 45 deg | 81.7 / 78.2 | 84.4 / 81.1 | 69.0 / 66.5 | extracted |
-| Start under 1.1 units: VOUT from VREF once in the 2 % band (step) | 5 % | 1.34 / 1.48 | 1.96 / 1.65 | 1.95 / 1.98 | extracted |
+| Phase margin across the window, 0.5 to 15 mA (loop) | 45 deg | 74.0 / 77.1 | 67.5 / 68.5 | 81.8 / 81.6 | extracted |
+| Phase margin across the window, hot (loop) | 45 deg | 78.2 / 71.7 | 75.9 / 70.5 | 80.4 / 70.5 | extracted |
+| Phase margin at no load (loop) | 45 deg | 81.3 / 79.8 | 83.2 / 81.4 | 68.6 / 67.4 | extracted |
+| Phase margin at no load, hot (loop) | 45 deg | 79.4 / 78.6 | 81.8 / 80.6 | 70.4 / 70.8 | extracted |
+| Start under 1.1 units: VOUT from VREF once in the 2 % band (step) | 5 % | 1.84 / 1.95 | 1.89 / 1.95 | 1.83 / 1.92 | extracted |
 | Start under 1.1 units: units switched off before the step (step) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted |
-| Release of the clear under 1.1 units (step, printed) | | 3.59 / 3.47 us | 3.53 / 3.45 us | 3.82 / 3.69 us | extracted |
+| Release of the clear under 1.1 units (step, printed) | | 3.59 / 3.46 us | 3.53 / 3.46 us | 3.82 / 3.69 us | extracted |
 | Units moved by a half-unit step / reverse steps (step) | 1 / 0 | 1 / 0 both VREF | 1 / 0 both VREF | 1 / 0 both VREF | extracted |
-| Loop latency in the step (step, printed) | | 2.55 / 2.76 ns | 3.97 / 4.67 ns | 1.93 / 2.01 ns | extracted |
-| Comparator release at 30 mV, up / dn (window_delay) | 3 ns | 1.92 / 1.84 | 2.46 / 2.37 | 1.79 / 1.79 | extracted |
+| Loop latency in the step (step, printed) | | 2.45 / 2.56 ns | 3.90 / 4.48 ns | 1.87 / 1.96 ns | extracted |
+| Comparator release at 30 mV, up / dn (window_delay) | 3 ns | 1.92 / 1.84 | 2.45 / 2.37 | 1.79 / 1.79 | extracted |
 | Comparator offset sigma, upper / lower edge (offset, 30 samples) | 5 mV | 1.88 / 2.31 | 1.79 / 2.02 | 2.21 / 2.55 | extracted |
 | Units on during a 2 us ramp (powerup, 10 samples a corner) | 0 | 0 | 0 | 0 | extracted |
-| Release of the clear on the 2 us ramp (powerup, printed) | | 3.55 to 3.82 us | 3.48 to 3.73 us | 3.71 to 3.96 us | extracted |
+| Release of the clear on the 2 us ramp (powerup, printed) | | 3.56 to 3.72 us | 3.49 to 3.65 us | 3.71 to 3.85 us | extracted |
 | Units on while the clear holds, 20 us ramp (powerup_slow, VREF 0.9 V) | 0 | 0 | 0 | 0 | extracted |
-| VOUT over VREF during and after the 20 us ramp (powerup_slow) | 5 % | 3.87 | 3.48 | 1.18 | extracted |
-| VOUT error with 5 mA after the 20 us ramp (powerup_slow) | 2 % | 0.061 | 0.004 | 0.361 | extracted |
-| VIN at the release of the clear, 20 us ramp (powerup_slow, printed) | | 1.158 V | 1.080 V | 1.217 V | extracted |
+| VOUT over VREF during and after the 20 us ramp (powerup_slow) | 5 % | 3.08 | 1.54 | 1.99 | extracted |
+| VOUT error with 5 mA after the 20 us ramp (powerup_slow) | 2 % | 0.029 | 0.006 | 0.351 | extracted |
 | Units after 5 mA following the 20 us ramp (powerup_slow) | 3 | | 4 | | extracted |
 | Stage delay at code 10 (register) | 6 ns | 4.96 | 5.94 | 4.84 | schematic |
 | Lockout (register) | 15 to 30 ns | 24.2 | 25.3 | 22.9 | schematic |
-| Residue at the vctrl floor (ota_floor) | 2.3 units | | 2.53 / 2.69 | | extracted |
-| OTA offset, 3 sigma (ota_offset, 30 samples, VREF 0.6 V) | 6 mV | -1.68 to 1.45 | -1.75 to 1.34 | -4.09 to -0.39 | extracted |
-| dn edge / up edge, all corners and VREF (edges, 60 samples) | 0.15 to 0.3 / 1.5 to 1.6 units | 0.205 to 0.270 / 1.423 to 1.660, 33 outside (pending) | | | extracted |
+| Residue at the vctrl floor (ota_floor) | 2.3 units | | 2.67 / 2.80 | | extracted |
+| OTA offset, 3 sigma (ota_offset, 30 samples, VREF 0.6 V) | 6 mV | -2.41 to 2.19 | -2.35 to 2.03 | -4.46 to 0.82 | extracted |
+| dn edge / up edge, all corners and VREF (edges, 60 samples) | 0.15 to 0.3 / 1.5 to 1.6 units | 0.204 to 0.280 / 1.383 to 1.681, 32 outside (pending) | | | extracted |
 
-The planted fault fault_clear is caught by register_fill. The stretch rows are printed and not met: droop
-115.3 mV at ff against 80 mV, and 158.5 uA at tt against 100 uA. The OTA offset is drawn on the merged OTA, whose
-renumbered instances draw other mismatch samples than before (design notes 6.6).
+The phase margin is the least over both ends of the window at every unit count that 0.5 to 15 mA can reach, and
+the parked VOUT error the worst from 0.15 unit of residue (any load from 0.5 mA with no unit on) up to the load where
+up rises (design notes 6.10). The planted fault fault_clear is caught by register_fill. The stretch rows are
+printed and not met: droop 90.5 mV at ff against 80 mV, and 158.5 uA at tt against 100 uA.
 
 ## 3 Use
 
@@ -108,7 +116,7 @@ The targets below run from the project's root.
 | Command | What it does |
 |---|---|
 | `make sim CORNER=tt VREF=0.9 TEMP=27` | The whole regulator (bench reg): input ramp, then 0 to 15 mA with a 100 ns edge. Prints start-up time, VOUT error, droop, ripple and more |
-| `make corners` | reg, loop, step and edges at tt, ss and ff, VREF 0.6 and 0.9 V |
+| `make corners` | reg, loop, park, step and edges at tt, ss and ff, VREF 0.6 and 0.9 V |
 | `make mc CORNER=ss VREF=0.6 TEMP=-40` | The fixed-seed mismatch benches (offset, ota_offset, edges), 30 samples |
 | `make layout` | Draws the core with `layout/core.tcl`, writes the PNG views under `doc/`, extracts it (`make extract`, which merges the OTA's parallel long fingers) and runs `signoff run signoff/core.toml` (DRC, LVS, phase margin and comparator offsets on the extraction) |
 | `make crossings` | The shortest block benches at the crossings of the specification's ranges, outside CI (results in lovtrak crossings) |
@@ -118,6 +126,20 @@ The targets below run from the project's root.
 `make sim` also takes `VIN` (1.08 to 1.32 V). Without TEMP or VIN a run uses the corner's own temperature and
 supply (tt 27 C and 1.2 V, ss -40 C and 1.08 V, ff 125 C and 1.32 V). A corner outside tt, ss and ff, a VREF outside 0.6 to 0.9 V or a
 TEMP outside -40 to 125 C stops before any simulation, with the allowed values.
+
+The top level, `lovtrak` in `spice/lovtrak.spice`, has the ports in the table below.
+
+| Port | Connection |
+|---|---|
+| vin | input, 1.08 to 1.32 V |
+| gnd | ground |
+| vout | output, 0 to 15 mA, with its 100 pF on chip |
+| vref | reference, 0.6 to 0.9 V |
+| ibias_ota, ibias_win | bias currents, 5 uA each, sunk into the pin from a source referred to VIN |
+| dly1, dly0 | static delay code, tied to 10 (dly1 to VIN, dly0 to ground) |
+
+Every figure in section 2 is at these bias and code settings. The quiescent current row counts both bias currents,
+and the OTA's minimum-load sink alone is 2.4 times its bias, so 10 uA each would put it well over 160 uA.
 
 ## 4 Tools
 
