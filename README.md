@@ -47,9 +47,10 @@ built, is listed in `signoff/pending`, which CI prints.
 The figures come from `.ci/run` in a fresh clone of commit 277b5d0 (2026-12-23, 8 cores, empty HOME, the shared
 folder beside it), which runs `signoff run` on signoff/core.toml and signoff/lovtrak.toml. It exited 0 after 1427 s
 of wall time and 9,230 s of CPU (user plus system, children included), against a CPU budget of 7200 s that is not
-met yet. Later commits change only text. Corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C),
-and the rows marked hot run each process corner, with its passives, at 1.08 V and 125 C. "Extracted" marks a figure
-simulated on the extraction of the drawn core, with the pass array, register and controller as schematics.
+met yet. Later commits change only text, the pending list and the corners target, which CI does not run. Corners are
+tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C), and the rows marked hot run each process corner, with
+its passives, at 1.08 V and 125 C. "Extracted" marks a figure simulated on the extraction of the drawn core, with
+the pass array, register and controller as schematics.
 
 The drawn core is judged alone by `signoff/core.toml`, which ended SIGNOFF PASS.
 
