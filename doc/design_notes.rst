@@ -1331,3 +1331,8 @@ least distance from -1 over every unity crossing. A state that is below unity or
 or whose VOUT sits more than 20 mV from VREF, has no margin and sets the row to zero. The park bench sweeps the load
 the same way at every count and gives the worst |VOUT-VREF| before up rises.
 
+Run on the circuit of commit f13c279, before the change of 1.20, at 1.08 V and 125 C (outside CI, extracted core),
+the bench found every state at 0.15 unit of residue with units on positive at DC at ss, VREF 0.9 V (phase 180
+degrees at 10 Hz, 45 to 69 dB), and 2 to 28 dB of loop gain just below up, so pm_hot read 0 at all six points.
+The park bench read 2.66, 2.47 and 2.54 % at ss, tt and ff, VREF 0.6 V.
+
