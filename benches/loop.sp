@@ -103,9 +103,9 @@ destroy all
 * ----------------------------------------------------------------------------
 * States across the window
 * ----------------------------------------------------------------------------
-* For each count the load is swept from the window's lowest dn edge (the
-* lowest load with no unit on) to the point where up rises. The loop is run
-* at both ends of that span, where the margin is least.
+* For each count the load is swept from the window's lowest dn edge (0.5 mA
+* with no unit on) to the point where up rises. The loop is run at both ends
+* of that span, where the margin is least.
 foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let low_a = ($n + $&dn_floor) * $unit_now
   if $n = 0
