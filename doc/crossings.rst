@@ -229,5 +229,5 @@ ff_low, against 2.240 and 2.273). The dn edge stays in its band, and the up edge
 twenty samples, the miss of edge_up. At the four crossings that run through, the register fills to 16 units and
 drains to 0 with no thermometer-order violation and no move while frozen. At ff_cold the register bench stops in
 ngspice at 432.3 ns with a time step too small at node vbn. The same bench stops at the same time on commit
-65ada51, before this change, so the stop comes from the controller's changes after section 5 (design notes 4.16)
-and not from the OTA; it stands in signoff/pending under the crossings key.
+65ada51, before this change, so the stop predates the OTA change (design notes 3.12); it stands in
+signoff/pending under the crossings key.

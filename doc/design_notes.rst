@@ -225,7 +225,10 @@ to 80.4 degrees across the window (70.4 to 81.8 at no load), droop of 109.4, 115
 4.8 mV inside its 120 mV. At the sign-off corners the droop at VREF 0.9 V fell from 90.0, 96.5 and 115.3 mV to
 71.6, 81.2 and 90.5 mV, the phase margin across the window is 67.5 to 81.8 degrees, the no-load error is at most
 0.553 % (ff, VREF 0.6 V) and the quiescent current at tt is 158.5 uA, as before. Start-up at ss, VREF 0.9 V takes
-4.61 us against 4.49 us, so the no-load error, read from 4.5 us, is 0.392 % there.
+4.61 us against 4.49 us, so the no-load error, read from 4.5 us, is 0.392 % there. On the waveforms of that run
+every load step of reg at ss and ff, both VREF, moves the units one way only. At ss, VREF 0.6 V the release from 15
+to 5 mA takes five units off in five switchings with VOUT from -3.0 to +4.7 % of VREF, where the circuit before the
+change (reg outside CI, extracted core) took seven switchings and swung from -15.6 to +10.8 %.
 
 1.21 Trials at 1.08 V and 125 C that were dropped
 -------------------------------------------------
@@ -516,6 +519,16 @@ both runs finish at 10 fF. The inner nodes and the output of all three Schmitt t
 timer and lockout timer) now carry 10 fF, which slows their snap to about a nanosecond. The lockout moved from
 22.6 to 24.2 ns at tt (register bench, together with the clear of 4.16). The same loads did not make larger steps safe elsewhere (6.8), so the step
 limit stays at 2 ns.
+
+3.12 Register stop at the ff_cold crossing
+------------------------------------------
+
+At the ff_cold crossing (ff, 1.32 V, -40 C) the register bench stops in ngspice at 432.3 ns with a time step too
+small on vbn, on commit 277b5d0 and on commit 65ada51 alike (make crossings, schematic leaves). The stop falls where
+the lockout after the first steady up request ends and the controller takes the dn request that started at 413 ns.
+The same deck with every node saved runs through, and over 428 to 436 ns its fastest nodes are the controller's
+inner nets x27, x34, x25 and x26 and its outputs gob and enq, switching at up to 41 V/ns. The stop is not mended
+and its cause is not found. The register rows at that crossing stand in signoff/pending.
 
 4 Whole regulator
 =================
